@@ -1,0 +1,67 @@
+verapulse density testbench
+.include ../cells/dsm.spice
+.include ../cells/bias.spice
+.include ../cells/dac_core.spice
+.include ../cells/dac_switch.spice
+.include ../cells/ota.spice
+.include ../cells/strongarm.spice
+.include ../cells/srlatch.spice
+.include ../cells/int_reset.spice
+.include ../cells/loop_filter.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=1.2
+.param iin=1e-6
+.param period={1/512k}
+.param tramp=10u
+.param tclock=15u
+.param trelease=90u
+.param tcount={trelease + 20*period}
+.param tend={trelease + 320*period}
+.param tstop={tend + 2*period}
+
+* supply, 10 us ramp
+* The source is ideal: with 0.1 to 10 ohm in series, ngspice stopped at clock
+* edges with 'timestep too small' (see the design failures).
+Vsup vdd_bench 0 PWL(0 0 {tramp} {vdd})
+Vmeas vdd_bench vdd 0
+
+* photodiode, cathode at the supply
+Iph vdd_bench iin DC {iin}
+Cpd vdd_bench iin 10p
+Rpd vdd_bench iin 100Meg
+
+* 1 uA reference sink, ramped with the supply
+Iref iref 0 PWL(0 0 {tramp} 1u)
+Rref iref 0 1G
+Cref iref 0 1p
+
+* clock and reset
+Vclk clk_src 0 PULSE(0 {vdd} {tclock} 2n 2n {period/2 - 2n} {period})
+Rclk clk_src clk 50
+Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease + 10n} {vdd})
+Rrst rst_src rst_n 1k
+
+Xdut vdd 0 iin iref clk rst_n q dsm
+
+* flip-flop D input (sg13g2_dfrbp_1, 1.5 to 2.7 fF)
+Cload q 0 3f
+
+.options method=gear reltol=1e-4
+.save v(rst_n) v(clk) v(q) v(vdd) i(vmeas)
+.tran 100n {tstop}
+.csparam tcount={tcount}
+.csparam tend={tend}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata bits.txt v(rst_n) v(clk) v(q)
+let supply_power = 1e6 * v(vdd) * i(vmeas)
+meas tran power_uw avg supply_power from=$&tcount to=$&tend
+.endc
+
+.end

@@ -1,0 +1,52 @@
+* both integrators around a DAC held toward iin, with DC servos
+* Shared by the small-signal testbenches. Vinj1 and Vinj2 break each OTA's loop
+* at its inverting input for loop-gain runs and carry 0 V otherwise.
+
+* supply and reference
+Vsup vdd 0 {vdd}
+Iref iref 0 1u
+Rref iref 0 1G
+
+* bias and DAC, held toward iin (q = 1)
+Xbias vdd 0 iref vcm dump iref_dac ik vg2 nbias bias
+Xdac iref_dac ik out1 out2 0 dac_core
+Vq q_src 0 {vdd}
+Rq q_src q 1k
+Vqb qb_src 0 0
+Rqb qb_src qb 1k
+Xswitch vdd 0 q qb out1 out2 iin vg2 dump dac_switch
+
+* photodiode, cathode at the supply; the servo sets its DC current
+* The testbench adds Iph, the ideal photocurrent.
+Cpd vdd iin 10p
+Rpd vdd iin 100Meg
+
+* integrators, reset held off
+Xota1 vdd 0 vcm inn1 x1 nbias ota
+Vinj1 inn1 iin DC 0 AC 0
+Xota2 vdd 0 vcm inn2 x2 nbias ota
+Vinj2 inn2 vg2 DC 0 AC 0
+Xfilter iin x1 vg2 x2 0 loop_filter
+Vrst_n rst_n 0 {vdd}
+Xreset vdd 0 rst_n iin x1 vg2 x2 int_reset
+
+* comparator as the load of x2, clock held low
+XRtap vcm vcmc 0 rsil w=0.5u l=1484u
+XCtap vcmc 0 cap_cmim w=52u l=52u
+Vclk clk 0 0
+Xcmp vdd 0 clk x2 vcmc outp outn nbias strongarm
+XCvcm vcm 0 cap_cmim w=52u l=52u
+
+* DC servos, noiseless, corners far below 10 Hz
+* Each integrates its output's offset from vcm into a current at its virtual
+* ground. The current is bounded by tanh, because an unbounded servo lets the
+* operating-point solver settle on a false point with the OTA input far off.
+Gsense1 0 servo1 x1 vcm 1m
+Cservo1 servo1 0 1
+Rservo1 servo1 0 1e9 noisy=0
+Bdrive1 0 iin I = 5u * tanh(v(servo1) / 5)
+Gsense2 0 servo2 x2 vcm 1m
+Cservo2 servo2 0 1
+Rservo2 servo2 0 1e9 noisy=0
+Bdrive2 0 vg2 I = 5u * tanh(v(servo2) / 5)
+.nodeset v(iin)=0.68 v(x1)=0.68 v(vg2)=0.68 v(x2)=0.68 v(servo1)=2 v(servo2)=-0.5

@@ -1,0 +1,36 @@
+verapulse input-referred noise testbench
+.include ../cells/bias.spice
+.include ../cells/dac_core.spice
+.include ../cells/dac_switch.spice
+.include ../cells/ota.spice
+.include ../cells/strongarm.spice
+.include ../cells/int_reset.spice
+.include ../cells/loop_filter.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=1.2
+.include held_integrators.inc
+Iph vdd iin DC 0 AC 1
+
+.control
+op
+let x1_mv = 1000 * (v(x1) - v(vcm))
+let x2_mv = 1000 * (v(x2) - v(vcm))
+let dac_ua = 5 * tanh(v(servo1) / 5)
+let vcm_v = v(vcm)
+print x1_mv x2_mv dac_ua vcm_v
+
+* The estimate stands only on a balanced operating point with the DAC at its current.
+if abs(x1_mv) < 100 & abs(x2_mv) < 100 & abs(dac_ua - 2) < 0.1
+  noise v(x1) iph dec 20 10 1k
+  setplot noise2
+  let in_pa = 1e12 * inoise_total
+  print in_pa
+else
+  echo "operating point not balanced: no noise figure"
+end
+.endc
+
+.end

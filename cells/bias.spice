@@ -1,0 +1,65 @@
+* Bias: reference mirror, vcm, dump follower and nbias
+.subckt bias vdd vss iref vcm dump iref_dac ik icentre nbias
+
+* reference mirror 1:2, L = 135 um for flicker noise
+XP0 iref pgate vdd vdd sg13_lv_pmos w=16u l=135u
+XP1 iref_dac pgate vdd vdd sg13_lv_pmos w=16u l=135u
+XP2 iref_dac pgate vdd vdd sg13_lv_pmos w=16u l=135u
+
+* gate helper
+* The three long PMOS leak 12 nA each through the gate at tt and 35 nA at
+* ff 85 C. As a plain diode, P0 would pass that out of iref and the DAC would
+* run 4 to 10 % low, so a follower drives pgate and the leakage goes to vss.
+XNh vdd iref pgate vss sg13_lv_nmos w=4u l=1u
+XNhs pgate nbias vss vss sg13_lv_nmos w=4u l=4u
+
+* helper loop compensation
+* Keep this a plain capacitor. A MOS series resistor gave a better step
+* response but turned the supply ramp into a limit cycle.
+XC1 iref vss cap_cmim w=75u l=75u
+XC2 iref vss cap_cmim w=75u l=75u
+
+* start-up, released once nbias is up
+XPsu start vss vdd vdd sg13_lv_pmos w=0.5u l=80u
+XNsu start nbias vss vss sg13_lv_nmos w=4u l=4u
+XNst pgate start vss vss sg13_lv_nmos w=1u l=1u
+
+* pgate pull-down when iref falls far
+XPsl vss iref pgate vdd sg13_lv_pmos w=1u l=4u
+
+* iref clamp, junctions only
+* Drain and source are both on iref so there is no channel to leak (an
+* off 1/1 NMOS here takes 9 nA at ff 85 C). The junction holds iref above
+* about -0.7 V while the supply ramps.
+XNcl iref vss iref vss sg13_lv_nmos w=1u l=1u
+
+* short copies, 1 uA each
+XPk ik pgate vdd vdd sg13_lv_pmos w=3.2u l=30u
+XPn nbias pgate vdd vdd sg13_lv_pmos w=3.2u l=30u
+
+* nbias unit
+XNb nbias nbias vss vss sg13_lv_nmos w=4u l=4u
+
+* low-headroom PMOS reference, about 0.5 uA
+* Use only identical 60/6 units here. In this model a 54 um wide device of
+* the same length carries 17 % more than a 60 um one.
+XNw1 pwide nbias nw vss sg13_lv_nmos w=4u l=4u
+XNw2 nw nbias vss vss sg13_lv_nmos w=4u l=4u
+XPw pwide pwide vdd vdd sg13_lv_pmos w=60u l=6u
+XPc icentre pwide vdd vdd sg13_lv_pmos w=60u l=6u
+XPg fgate pwide vdd vdd sg13_lv_pmos w=60u l=6u
+
+* vcm, PMOS diode near its zero-TC point
+XNfr fgate fgate vcm vss sg13_lv_nmos w=60u l=10u
+XPz vss vss vcm vcm sg13_lv_pmos w=2u l=19u
+
+* dump follower, replica of XNfr
+XNf1 vdd fgate dump vss sg13_lv_nmos w=60u l=10u
+XNf2 vdd fgate dump vss sg13_lv_nmos w=60u l=10u
+XNf3 vdd fgate dump vss sg13_lv_nmos w=60u l=10u
+XNf4 vdd fgate dump vss sg13_lv_nmos w=60u l=10u
+
+* dump bleed, halves the follower's swing between states
+XNbl dump nbias vss vss sg13_lv_nmos w=4u l=4u
+
+.ends bias

@@ -1,0 +1,49 @@
+* verapulse modulator top level
+.subckt dsm vdd vss iin iref clk rst_n q
+
+* bias, DAC and steering
+* icentre lands on vg2, so DAC2's mean is cancelled
+Xbias vdd vss iref vcm dump iref_dac ik vg2 nbias bias
+Xdac iref_dac ik out1 out2 vss dac_core
+Xswitch vdd vss q qb out1 out2 iin vg2 dump dac_switch
+
+* integrators
+Xota1 vdd vss vcm iin x1 nbias ota
+Xota2 vdd vss vcm vg2 x2 nbias ota
+Xfilter iin x1 vg2 x2 vss loop_filter
+Xreset vdd vss rst_n iin x1 vg2 x2 int_reset
+
+* comparator reference tap, 20 kohm and 4 pF
+* A tap of its own keeps the StrongARM's kickback off the OTA inputs.
+XRtap vcm vcmc vss rsil w=0.5u l=1484u
+XCtap vcmc vss cap_cmim w=52u l=52u
+
+* quantiser
+Xcmp vdd vss clk x2 vcmc outp outn nbias strongarm
+Xlatch vdd vss outn outp q qb srlatch
+
+* decoupling
+* dump takes DAC current at every change of q; 2 pF holds the follower's
+* output steady while it does.
+XCvcm vcm vss cap_cmim w=52u l=52u
+XCdump dump vss cap_cmim w=36.5u l=36.5u
+XCsup1 vdd vss cap_cmim w=74.5u l=74.5u
+XCsup2 vdd vss cap_cmim w=74.5u l=74.5u
+
+* estimated wire loads
+Cw_vcm vcm vss 200f
+Cw_vcmc vcmc vss 30f
+Cw_out1 out1 vss 40f
+Cw_out2 out2 vss 40f
+Cw_dump dump vss 40f
+Cw_q q vss 30f
+Cw_qb qb vss 30f
+Cw_outp outp vss 10f
+Cw_outn outn vss 10f
+Cw_clk clk vss 20f
+Cw_nbias nbias vss 100f
+Cw_iref_dac iref_dac vss 40f
+Cw_ik ik vss 40f
+Cw_rst_n rst_n vss 10f
+
+.ends dsm

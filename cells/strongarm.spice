@@ -1,0 +1,55 @@
+* StrongARM latch comparator with preamplifier and clock buffer
+
+.subckt strongarm vdd vss clk inp inn outp outn nbias
+
+* preamplifier
+* The static pair keeps the latch's kickback off inp and inn. Its inp-side
+* drain falls as inp rises, so the latch pair takes the drains crossed.
+XMpt ps nbias vss vss sg13_lv_nmos w=4u l=4u
+XMpa am inp ps vss sg13_lv_nmos w=4u l=2u
+XMpb ap inn ps vss sg13_lv_nmos w=4u l=2u
+XMla am am vdd vdd sg13_lv_pmos w=2u l=2u
+XMlb ap ap vdd vdd sg13_lv_pmos w=2u l=2u
+XMxa am ap vdd vdd sg13_lv_pmos w=1u l=2u
+XMxb ap am vdd vdd sg13_lv_pmos w=1u l=2u
+XCam am vss cap_cmim w=10u l=10u
+XCap ap vss cap_cmim w=10u l=10u
+
+* clock buffer
+XMb1n clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMb1p clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMb2n clki clkb vss vss sg13_lv_nmos w=1u l=0.13u
+XMb2p clki clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* tail switch
+XMtail tail clki vss vss sg13_lv_nmos w=2u l=0.13u
+
+* latch input pair
+XMinp dn ap tail vss sg13_lv_nmos w=2u l=1u
+XMinn dp am tail vss sg13_lv_nmos w=2u l=1u
+
+* cross-coupled latch
+XMln ln lp dn vss sg13_lv_nmos w=1u l=0.26u
+XMlp lp ln dp vss sg13_lv_nmos w=1u l=0.26u
+XMhn ln lp vdd vdd sg13_lv_pmos w=2u l=0.26u
+XMhp lp ln vdd vdd sg13_lv_pmos w=2u l=0.26u
+
+* precharge
+XMrn ln clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrp lp clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrdn dn clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrdp dp clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* output buffers
+* The latch nodes see only these inverters, so the SR latch's state-dependent
+* input load never unbalances the next decision.
+XMo1n lnb ln vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMo1p lnb ln vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMo2n outn lnb vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMo2p outn lnb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMo3n lpb lp vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMo3p lpb lp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMo4n outp lpb vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMo4p outp lpb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+
+.ends strongarm

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, with ideal
+difference-equation models of the loop. Each case below was a fault that could
+be shown with numbers. The table gives the failing case, its severity, the fix,
+and the testbench or run that now covers it. A second review of the plan added
+case S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With vcm allowed down to 0.55 V, iin reaches 0.40 V at 1.08 V, and a
+       5/80 M2 at 2 uA needs 0.46 to 0.59 V for M2, M4 and the switch. The DAC
+       leaves saturation and its current follows iin.
+     - serious
+     - M1 and M2 keep L of 80 um or more and are widened for a low overdrive.
+       vcm is held in 0.62 to 0.75 V and x1 is budgeted at +-0.15 V.
+     - dac testbench at 1.08 V at every corner (row dac_flatness); the crossings
+       ss and ff at 85 C, 1.08 V were run during block design (listed open as
+       ``crossings``).
+   * - R2
+     - 400 um2 mirrors at a high overdrive give 38 to 51 pA for the DAC core and
+       about 40 pA for the 1:2 PMOS mirror, 53 to 65 pA in total against 60 pA.
+     - serious
+     - DAC core L of 80 um or more (90 um drawn), PMOS reference mirror L of
+       120 um or more (135 um drawn).
+     - noise testbench at every corner (row noise, stretch row printed).
+   * - R3
+     - At power-up the photodiode's 10 pF charges to vdd - vcm and the charge
+       lands on C1, about two full DAC steps, which the loop takes 20 clocks to
+       remove at 1.8 uA.
+     - serious
+     - int_reset shorts C1 and C2 while rst_n is low. rst_n is held low until
+       the bias has settled, and the counted window starts 20 clocks after it
+       rises.
+     - density testbench (starts from the supply ramp with reset); powerup
+       testbench (row powerup_settle).
+   * - R4
+     - With the clock frozen and DAC1 held at 2 uA, an untrimmed DAC error of
+       20 nA rails OTA1, so .noise and loop gain would be taken around a
+       saturated circuit.
+     - serious
+     - The small-signal testbenches carry a noiseless DC servo on each
+       integrator and print no figure unless x1 and x2 sit within 0.1 V of vcm
+       with DAC1 at 2 uA within 0.1 uA.
+     - noise and stability testbenches at every corner.
+   * - R5
+     - At K = 1.5 the low crossing (rsil and cap_cmim at bcs, -20 C) gives
+       K = 0.99, x2 swings to +-1.5 V and the clipped tone reaches only 74.8 dB.
+     - serious
+     - K = 2.0 (R12 = 156 kohm), C2 = 40 pF, and a 0.5 uA centring current into
+       vg2. The model is to clip x2 at OTA2's real output limit.
+     - model testbench (row sndr), not built yet; listed open.
+   * - R6
+     - If the comparator output that falls for x2 > vcm drives rn, q sticks and
+       the density error reaches 10 to 90 % of full scale.
+     - minor
+     - The latch inputs are sn and rn, and the output that falls when x2 > vcm
+       drives sn.
+     - polarity testbench at every corner (rows polarity_above and
+       polarity_below).
+   * - R7
+     - The shunt term alone was 0.385 % of full scale and the total density
+       budget came to 1.9 % against 2 %.
+     - minor
+     - vcm of 0.62 V or more and the window from reset bring the budget to
+       1.67 %.
+     - density rows at every corner with mismatch.
+   * - R8
+     - 63 whole-circuit transients at 3 minutes on 8 cores leave little of the
+       30-minute CI target, and a fault on a density row would add 27 runs.
+     - minor
+     - The planted circuit fault aims at the dac testbench. The CI wall time is
+       recorded in the README.
+     - CI wall time.
+   * - R9
+     - 50 pA of circuit noise with 17.8 pA of shot noise gives 81.6 dB, short of
+       the 82 dB stretch.
+     - minor
+     - The noise budget of R2 (43 pA).
+     - model testbench (row sndr_stretch), not built yet.
+   * - R10
+     - The plan claimed stability for any K above 0.5, while the linear loop is
+       stable only below K = 2.0.
+     - minor
+     - The plan states only the ideal-loop result and leaves the proof to the
+       model.
+     - model testbench at every corner and the low-K crossing, not built yet.
+   * - S1
+     - DAC1 leaving iin 2 ns later than it enters adds 4 fC to every run of
+       ones. Runs start on about 0.4 of clocks at 1 uA and 0.05 at 0.1 and
+       1.9 uA, so the tone's second harmonic reaches about -69 dB, while density
+       moves only 0.04 % and a model with static DAC currents still reports
+       about 83 dB.
+     - serious
+     - The model must take DAC1's charge per clock from transistor runs at each
+       corner, for all four previous and present bit pairs and for small and
+       large comparator inputs, and q is to be retimed if SNDR then fails.
+     - model testbench (row sndr), not built yet; listed open as
+       ``model-dac-charge``.

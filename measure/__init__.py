@@ -1,0 +1,1 @@
+"""Measurements that the verapulse testbenches hand to Python."""
