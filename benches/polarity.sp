@@ -11,12 +11,12 @@ Comparator and latch polarity, delay, offset and kickback
 * supply
 Vsupply vdd 0 {vdd}
 
-* clock
+* clock through 1 kohm and a 20 fF wire
 Vclock clk_source 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 Rclock clk_source clk 1k
 Cclock clk 0 20f
 
-* bias diode
+* nbias diode, as in the bias cell
 Ibias 0 nbias 1u
 XMbias nbias nbias 0 0 sg13_lv_nmos w=4u l=4u
 
@@ -25,7 +25,8 @@ Vtap tap_source 0 {vcm}
 Rtap tap_source inn 100k
 Ctap inn 0 2p
 
-* x2 model
+* x2 steps, then a ramp of 1 mV a clock
+* The 10 kohm and 1 pF stand in for the second OTA output at high frequency.
 Vx2 x2_source 0 PWL(0 {vcm+5m} {3*period} {vcm+5m} {3*period+10n} {vcm-5m}
 + {6*period} {vcm-5m} {6*period+10n} {vcm+5m}
 + {8*period} {vcm+5m} {8*period+10n} {vcm-1m}
@@ -43,10 +44,9 @@ Xlatch vdd 0 outn outp q qb srlatch
 Cq q 0 25f
 Cqb qb 0 20f
 
-* The decision takes about a nanosecond inside the clock edge. With the
-* default tolerances the step control stepped over it and the latch resolved
-* on numerical error, and some mismatch draws stopped with a timestep too
-* small at a clock edge until trtol and rshunt were added.
+* Keep these options. With looser ones the step control stepped over the
+* one-nanosecond decision and the latch resolved on numerical error, and some
+* mismatch draws stopped with a timestep too small at a clock edge.
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .tran 5n {91*period}
 
@@ -56,30 +56,24 @@ run
 let period = 1.953125e-6
 let half = v(vdd)[0]/2
 
-* polarity
+* polarity, worse of the two high samples
 let t = 3.4*period
-meas tran q_above_first find v(q) at=$&t
+meas tran q_volts_high find v(q) at=$&t
 let t = 6.4*period
-meas tran q_low find v(q) at=$&t
+meas tran q_volts_low find v(q) at=$&t
 let t = 8.4*period
-meas tran q_above_again find v(q) at=$&t
-let q_above = (q_above_first + q_above_again - abs(q_above_first - q_above_again))/2/(2*half)
-let q_below = q_low/(2*half)
+meas tran q_volts_high_again find v(q) at=$&t
+let q_above = (q_volts_high + q_volts_high_again - abs(q_volts_high - q_volts_high_again))/2/(2*half)
+let q_below = abs(q_volts_low)/(2*half)
 
 * delay for 1 mV, both directions
 let t = 8.4*period
-let t_end = 8.6*period
-meas tran edge_fall when v(clk)=$&half rise=1 from=$&t to=$&t_end
-meas tran q_fall when v(q)=$&half fall=1 from=$&t to=$&t_end
+meas tran delay_fall trig v(clk) val=$&half rise=1 td=$&t targ v(q) val=$&half fall=1 td=$&t
 let t = 9.4*period
-let t_end = 9.6*period
-meas tran edge_rise when v(clk)=$&half rise=1 from=$&t to=$&t_end
-meas tran q_rise when v(q)=$&half rise=1 from=$&t to=$&t_end
-let delay_fall = q_fall - edge_fall
-let delay_rise = q_rise - edge_rise
+meas tran delay_rise trig v(clk) val=$&half rise=1 td=$&t targ v(q) val=$&half rise=1 td=$&t
 let delay_ns = 1e9*(delay_fall + delay_rise + abs(delay_fall - delay_rise))/2
 
-* kickback over one clock
+* kickback, peak deviation over one clock
 let t = 1.45*period
 let t_end = 2.45*period
 meas tran inp_settled find v(inp) at=$&t

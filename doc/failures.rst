@@ -99,3 +99,29 @@ Loop gain of the second integrator crosses 0 dB twice
 The feedback factor through C2 and R12 rises below 25 kHz, so the loop gain of
 the second integrator passes 0 dB near 14 Hz before its real crossover. The
 stability testbench takes the last falling crossing.
+
+StrongARM kickback flipped the decision
+---------------------------------------
+
+A plain StrongARM with a 4/1 input pair kicked x2 by 18 mV and the vcm tap by
+9.5 mV. The two inputs see different source impedances, so the common-mode kick
+became a differential error above 5 mV, and q stuck at 1 for x2 = vcm - 5 mV. A
+static preamplifier on one nbias unit now stands in front of the latch, with
+150 fF on each of its outputs. The kick at the pins is under 0.3 mV.
+
+Comparator offset at the fast corner
+------------------------------------
+
+With plain diode loads the preamplifier gain was only 1.6, and the latch's own
+mismatch gave a 3 sigma offset of about 25 mV at fast. Larger latch devices made
+q glitch above mid-rail. A cross-coupled PMOS pair of half the diode width lifts
+the gain to about 4 without hysteresis, and the 3 sigma offset is 9.4 mV at tt
+and 10.9 mV at fast.
+
+Latch decisions lost to the step control
+----------------------------------------
+
+With ngspice's default tolerances the transient stepped over the 1 ns decision,
+and the latch resolved on numerical error. The comparator testbench uses
+method=gear, reltol=1e-4 and trtol=1, with rshunt=1e12 against the aborted
+steps of some mismatch draws.
