@@ -10,7 +10,7 @@ all: test
 
 # main job: whole modulator at the typical corner, 1 uA
 typical:
-	$(SIGNOFF) sim signoff/verapulse.toml density --corner tt --at iin=1e-6
+	$(SIGNOFF) sim signoff/verapulse.toml density --corner tt --at iin=1e-6 --samples 0
 
 test: pytest signoff
 

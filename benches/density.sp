@@ -28,10 +28,14 @@ verapulse density testbench
 Vsup vdd_bench 0 PWL(0 0 {tramp} {vdd})
 Vmeas vdd_bench vdd 0
 
-* photodiode, cathode at the supply
+* photodiode, cathode at the supply: photocurrent, 10 pF, 100 Mohm, and its
+* junction, which holds iin near the supply while the supply is still down
+* (without it iin rose to 4.1 V during the ramp; see the design failures)
 Iph vdd_bench iin DC {iin}
 Cpd vdd_bench iin 10p
 Rpd vdd_bench iin 100Meg
+Dpd iin vdd_bench dphoto
+.model dphoto D(IS=1e-14 N=1)
 
 * 1 uA reference sink, ramped with the supply
 Iref iref 0 PWL(0 0 {tramp} 1u)
@@ -49,7 +53,10 @@ Xdut vdd 0 iin iref clk rst_n q dsm
 * flip-flop D input (sg13g2_dfrbp_1, 1.5 to 2.7 fF)
 Cload q 0 3f
 
-.options method=gear reltol=1e-4
+* Keep these options. With gear, and with the default truncation-error
+* tolerance, more runs stopped with 'timestep too small' at a clock edge; with
+* these, 5 of the 36 density runs still do (see the design failures).
+.options method=trap reltol=1e-4 trtol=1
 .save v(rst_n) v(clk) v(q) v(vdd) i(vmeas)
 .tran 100n {tstop}
 .csparam tcount={tcount}

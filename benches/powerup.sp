@@ -24,6 +24,8 @@ Vsup vdd 0 PWL(0 0 {tramp} {vdd})
 Iph vdd iin DC 1u
 Cpd vdd iin 10p
 Rpd vdd iin 100Meg
+Dpd iin vdd dphoto
+.model dphoto D(IS=1e-14 N=1)
 
 * 1 uA reference sink, ramped with the supply
 Iref iref 0 PWL(0 0 {tramp} 1u)
@@ -38,7 +40,7 @@ Rrst 0 rst_n 1k
 Xdut vdd 0 iin iref clk rst_n q dsm
 Cload q 0 3f
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4 trtol=1
 .save v(vdd) v(iref) v(xdut.iref_dac) v(xdut.ik) v(xdut.nbias) v(xdut.vcm)
 .tran 100n 200u
 

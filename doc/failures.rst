@@ -125,3 +125,43 @@ With ngspice's default tolerances the transient stepped over the 1 ns decision,
 and the latch resolved on numerical error. The comparator testbench uses
 method=gear, reltol=1e-4 and trtol=1, with rshunt=1e12 against the aborted
 steps of some mismatch draws.
+
+Photodiode modelled without its junction
+----------------------------------------
+
+The whole-circuit testbenches first modelled the photodiode as a current, 10 pF
+and 100 Mohm. The photocurrent flows before the supply is up, and with nothing
+to carry it iin rose to 4.1 V during the supply ramp (tt, 1.8 uA, run on the
+schematic). A real photodiode conducts forward instead, so the density and
+power-up testbenches now include its junction, which holds iin within a diode
+drop of the supply.
+
+Whole-circuit transients stopped at clock edges
+-----------------------------------------------
+
+ngspice stopped some density runs with 'timestep too small', always within a
+nanosecond of a clock edge, naming node iin or the photodiode junction. The
+runs are deterministic: the same deck stops at the same instant every time.
+With method=gear and reltol=1e-4, 4 of 24 mismatch draws at tt, 1 uA stopped
+within 150 us, and over the full 715 us about a third of all runs did.
+
+What was seen: ngspice's show command, at the last accepted point before a
+stop, gives NaN for every device except those tied only to vdd and vss; the
+same deck stopped 0.6 ns earlier, or a deck that does not stop, gives none.
+So one Newton solve produced NaN, ngspice accepted it, and no later step could
+converge, whatever its size: itl4=100 stops at the identical instants. The
+source of the NaN was not found. It is not the induced-gate-noise path of the
+kit's PSP model: a scratch copy of the models with swign=0 stopped every
+failing run at the same instant (the copy was never used for any figure).
+
+What was tried, each on the same draws: a supply with 0.1 to 10 ohm in series
+(worse, so the supply is ideal); abstol=1e-13 with chgtol=1e-16 (4 of 12 full
+runs stopped, at twice the run time); rshunt=1e12 (7 of 12); the KLU solver
+(4 of 12); the photodiode capacitance to ground (3 of 24 over 150 us); a smooth
+tanh clock without breakpoints (24 of 24 stopped, early); trtol=1 (none of 24
+over 150 us, but 8 of the 36 full density runs). The benches now use
+method=trap, reltol=1e-4 and trtol=1: 5 of the 36 full runs stop, all of them
+mismatch draws, and a run takes a quarter less time than with gear. Where both
+option sets finished, the counts of ones agree within one and the power within
+0.01 uW. The draws that stop are listed against the density_mismatch row in
+the open items.

@@ -26,7 +26,45 @@ and uses only sg13_lv MOS, cap_cmim and rsil.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run, `signoff run signoff/verapulse.toml`
+of 2026-12-25 (verdict SIGNOFF OPEN), on the schematic: no block is drawn yet, so
+nothing here is from an extracted layout, and nothing is from a model. The Run
+column names the testbench of that run; each row takes its worst case over the
+corners tt, slow (ss, -20 C, 1.08 V) and fast (ff, 85 C, 1.32 V) unless it says
+otherwise.
+
+| Row | Limit | Result | Worst at | Run | Status |
+|---|---|---|---|---|---|
+| density_typical: bit-density error at 0.2, 1.0, 1.8 uA, tt | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | density | met (schematic) |
+| density: the same at every corner | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | density | met (schematic) |
+| density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.67 %FS in the 22 of 27 runs that finish | fast, 0.2 uA | density | open: ngspice stops 5 runs (see below) |
+| dac_flatness: DAC current over VG +-150 mV at 1.08 V | <= 0.3 % | 0.091 % | fast | dac | met on the schematic; the row asks for the extracted DAC core, not drawn yet |
+| noise: input-referred, 10 Hz to 1 kHz | <= 60 pA | 45.7 pA | fast | noise | met (schematic) |
+| noise_stretch | <= 45 pA | 45.7 pA | fast | noise | missed (stretch, gates nothing) |
+| pm_int1: first integrator phase margin | >= 60 deg | 68.6 deg | fast | stability | met (schematic) |
+| pm_int2: second integrator phase margin | >= 60 deg | 94.5 deg | fast | stability | met (schematic) |
+| power: total at 1 uA, tt | <= 100 uW | 41.8 uW | tt | density | met (schematic) |
+| sndr, sndr_stretch, model_agreement | >= 76 dB, >= 82 dB, <= 1.5 %FS | none | | | open: the model is not built |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, >= 0 ns, >= 0 ns | none | | | open: dsm_ctrl is not written |
+| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 74.2 us | fast | powerup | met (schematic) |
+| polarity_above (own row): q at x2 = vcm + 5 mV | >= 0.9 vdd | 1.00 vdd | fast | polarity | met (schematic) |
+| polarity_below (own row): q at x2 = vcm - 5 mV | <= 0.1 vdd | 9.4e-6 vdd | fast | polarity | met (schematic) |
+| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 16.3 mV | fast | dac | met (schematic) |
+| vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | dac | met (schematic) |
+
+The planted fault (a Vk generator sized so that the DAC's M2 leaves saturation)
+is caught by dac_flatness in the same run.
+
+Open: in 5 of the 27 mismatch runs of the density testbench (tt 1.0 uA draws 1
+and 3, tt 1.8 uA draw 2, slow 0.2 uA draw 1, slow 1.0 uA draw 3) ngspice stops
+with "timestep too small" at a clock edge, after one Newton solve has left NaN
+in the circuit state; the cause is not found, and what was tried is in
+`doc/failures.rst`. Those runs give no figure, so density_mismatch is not
+measured and stands in `signoff/pending`.
+
+A whole-circuit run (`make typical`) takes 4 min 55 s on one core of this
+machine, over the plan's aim of 3 minutes. The whole `signoff run` took 21 min
+on 8 cores.
 
 ## Running it
 
@@ -39,7 +77,7 @@ make typical     # whole modulator at the typical corner, 1 uA in; prints densit
 ```
 
 `make typical` runs `signoff sim signoff/verapulse.toml density --corner tt --at iin=1e-6`
-and takes RUNTIME on one core. `.ci/run` calls `make test`.
+and takes 4 min 55 s on one core; it leaves out the mismatch draws. `.ci/run` calls `make test`.
 
 The project needs `signoff`, the sign-off tool of this machine. `make test`
 runs it whole on each configuration in `signoff/`. Its last line is the verdict,
@@ -62,7 +100,7 @@ row and part of the specification that is not met or not built yet.
 
 | Testbench | What it does | Rows |
 |---|---|---|
-| density | whole circuit from a supply ramp, reset released 80 us after vdd reaches 1.08 V, 20 settling and 300 counted clocks at 0.2, 1.0 and 1.8 uA | density_typical, density, density_mismatch, power |
+| density | whole circuit from a supply ramp, reset released 80 us after vdd reaches 1.08 V, 20 settling and 300 counted clocks at 0.2, 1.0 and 1.8 uA; the photodiode is its current, 10 pF and 100 Mohm, plus its junction, which carries the photocurrent while the supply is still down | density_typical, density, density_mismatch, power |
 | dac | DC sweep of iin over vcm +-150 mV at 1.08 V, DAC held toward iin | dac_flatness |
 | noise | .noise on the first integrator with the DAC held toward iin, input-referred, 10 Hz to 1 kHz | noise, noise_stretch |
 | stability | loop gain of each OTA in place, by voltage injection at its inverting input | pm_int1, pm_int2 |
