@@ -63,8 +63,9 @@ in the circuit state; the cause is not found, and what was tried is in
 measured and stands in `signoff/pending`.
 
 A whole-circuit run (`make typical`) takes 4 min 55 s on one core of this
-machine, over the plan's aim of 3 minutes. The whole `signoff run` took 21 min
-on 8 cores.
+machine, over the plan's aim of 3 minutes. `.ci/run` on a clean clone with an empty
+HOME, which runs the whole `signoff run`, took 21 min 16 s on the 8 cores of this
+machine.
 
 ## Running it
 
@@ -76,7 +77,7 @@ make typical     # whole modulator at the typical corner, 1 uA in; prints densit
 .ci/run          # installs what the tests use, then runs pytest and signoff on every configuration
 ```
 
-`make typical` runs `signoff sim signoff/verapulse.toml density --corner tt --at iin=1e-6`
+`make typical` runs `signoff sim signoff/verapulse.toml density --corner tt --at iin=1e-6 --samples 0`
 and takes 4 min 55 s on one core; it leaves out the mismatch draws. `.ci/run` calls `make test`.
 
 The project needs `signoff`, the sign-off tool of this machine. `make test`
