@@ -101,8 +101,14 @@ case S1.
        moves only 0.04 % and a model with static DAC currents still reports
        about 83 dB.
      - serious
-     - The model must take DAC1's charge per clock from transistor runs at each
-       corner, for all four previous and present bit pairs and for small and
-       large comparator inputs, and q is to be retimed if SNDR then fails.
-     - model testbench (row sndr), not built yet; listed open as
+     - The dac_charge testbench measures DAC1's charge per clock from the
+       transistors of the clock-to-iin path (comparator, latch, switch
+       buffers, DAC and the dump follower) for all four previous and present
+       bit pairs, with 3 mV and 150 mV comparator inputs, at every corner.
+       On the schematic a run of ones adds at most 0.59 fC (tt), not 4 fC:
+       the switch turns on and off about equally late after the clock. The
+       model must take these charges, and q is to be retimed if SNDR then
+       fails.
+     - rows dac_run_charge and dac_input_charge (at most 1 fC each); the
+       model testbench (row sndr) is not built yet; listed open as
        ``model-dac-charge``.

@@ -51,6 +51,15 @@ otherwise.
 | polarity_below (own row): q at x2 = vcm - 5 mV | <= 0.1 vdd | 9.4e-6 vdd | fast | polarity | met (schematic) |
 | dac_node_step (own row): DAC common-node step between states | <= 20 mV | 16.3 mV | fast | dac | met (schematic) |
 | vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | dac | met (schematic) |
+| dac_run_charge (own row): DAC1 charge added by each run of ones | <= 1 fC | 0.59 fC | tt | dac_charge (*) | met (schematic) |
+| dac_input_charge (own row): change of DAC1's edge charge between 3 mV and 150 mV comparator inputs | <= 1 fC | 0.85 fC | slow | dac_charge (*) | met (schematic) |
+
+(*) These two rows were added after that run. Their figures come from
+`signoff sim signoff/verapulse.toml dac_charge` of 2026-12-25 at the three
+corners, on the schematic. Per corner, a run of ones adds +0.59 fC (tt), +0.06 fC
+(slow) and -0.52 fC (fast): the switch turns on 1.7 to 2.9 ns after the clock
+edge and off about as late, so the two edges nearly cancel. The real-number
+model, which must carry these charges into the SNDR, is not built yet.
 
 The planted fault (a Vk generator sized so that the DAC's M2 leaves saturation)
 is caught by dac_flatness in the same run.
@@ -107,6 +116,7 @@ row and part of the specification that is not met or not built yet.
 | stability | loop gain of each OTA in place, by voltage injection at its inverting input | pm_int1, pm_int2 |
 | powerup | bias settling after the supply ramp with rst_n held low | powerup_settle |
 | polarity | comparator and latch with x2 at vcm +- 5 mV | polarity_above, polarity_below |
+| dac_charge | clock, comparator, latch, switch buffers and DAC with iin and vg2 held at vcm; the charge into iin in each clock for every pair of previous and present bits, with comparator inputs of 3 mV and 150 mV | dac_run_charge, dac_input_charge |
 
 The noise and stability testbenches have no DC path through C1 and C2, so each
 integrator gets a noiseless servo that holds its output at vcm, with corners far
