@@ -105,7 +105,8 @@ case S1.
        transistors of the clock-to-iin path (comparator, latch, switch
        buffers, DAC and the dump follower) for all four previous and present
        bit pairs, with 3 mV and 150 mV comparator inputs, at every corner.
-       On the schematic a run of ones adds at most 0.59 fC (tt), not 4 fC:
+       In the signoff run of commit e3ed083 (schematic), a run of ones adds
+       at most 0.59 fC (tt), not 4 fC:
        the switch turns on and off about equally late after the clock. The
        model must take these charges, and q is to be retimed if SNDR then
        fails.

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut of the modulator was designed,
-with its cause and the fix that went in. The figures come from block testbenches
-run on the schematic.
+with its cause and the fix that went in. The figures come from testbenches run
+on the schematic: each block's testbench while the block was designed, and, for
+the last two entries, the density testbench of the whole circuit.
 
 OTA gain short of 60 dB
 -----------------------

@@ -26,8 +26,9 @@ and uses only sg13_lv MOS, cap_cmim and rsil.
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/verapulse.toml`
-of 2026-12-25 (verdict SIGNOFF OPEN), on the schematic: no block is drawn yet, so
+Every figure below comes from one whole run, the `signoff run signoff/verapulse.toml`
+that `.ci/run` made on a clean clone of commit e3ed083 on 2026-12-25 (verdict
+SIGNOFF OPEN), on the schematic: no block is drawn yet, so
 nothing here is from an extracted layout, and nothing is from a model. The Run
 column names the testbench of that run; each row takes its worst case over the
 corners tt, slow (ss, -20 C, 1.08 V) and fast (ff, 85 C, 1.32 V) unless it says
@@ -51,12 +52,10 @@ otherwise.
 | polarity_below (own row): q at x2 = vcm - 5 mV | <= 0.1 vdd | 9.4e-6 vdd | fast | polarity | met (schematic) |
 | dac_node_step (own row): DAC common-node step between states | <= 20 mV | 16.3 mV | fast | dac | met (schematic) |
 | vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | dac | met (schematic) |
-| dac_run_charge (own row): DAC1 charge added by each run of ones | <= 1 fC | 0.59 fC | tt | dac_charge (*) | met (schematic) |
-| dac_input_charge (own row): change of DAC1's edge charge between 3 mV and 150 mV comparator inputs | <= 1 fC | 0.85 fC | slow | dac_charge (*) | met (schematic) |
+| dac_run_charge (own row): DAC1 charge added by each run of ones | <= 1 fC | 0.59 fC | tt | dac_charge | met (schematic) |
+| dac_input_charge (own row): change of DAC1's edge charge between 3 mV and 150 mV comparator inputs | <= 1 fC | 0.85 fC | slow | dac_charge | met (schematic) |
 
-(*) These two rows were added after that run. Their figures come from
-`signoff sim signoff/verapulse.toml dac_charge` of 2026-12-25 at the three
-corners, on the schematic. Per corner, a run of ones adds +0.59 fC (tt), +0.06 fC
+In the dac_charge testbench of the same run, a run of ones adds +0.59 fC (tt), +0.06 fC
 (slow) and -0.52 fC (fast): the switch turns on 1.7 to 2.9 ns after the clock
 edge and off about as late, so the two edges nearly cancel. The real-number
 model, which must carry these charges into the SNDR, is not built yet.
@@ -73,8 +72,8 @@ measured and stands in `signoff/pending`.
 
 A whole-circuit run (`make typical`) takes 4 min 55 s on one core of this
 machine, over the plan's aim of 3 minutes. `.ci/run` on a clean clone with an empty
-HOME, which runs the whole `signoff run`, took 21 min 16 s on the 8 cores of this
-machine.
+HOME, which runs the whole `signoff run`, took 18 min 28 s on the 8 cores of this
+machine (commit e3ed083).
 
 ## Running it
 
