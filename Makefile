@@ -4,12 +4,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending typical clean
+.PHONY: all test pytest signoff pending typical clean layout crossings
 
 all: test
 
 # main job: whole modulator at the typical corner, 1 uA
-typical:
+typical: layout
 	$(SIGNOFF) sim signoff/verapulse.toml density --corner tt --at iin=1e-6 --samples 0
 
 test: pytest signoff
@@ -18,7 +18,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the last line of each is its verdict
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -29,6 +29,34 @@ signoff:
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# DAC core GDS under build/gds and its picture in doc/
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dac_core.py
+
+# each block's shortest testbench at the crossings of the specification's
+# ranges, outside CI. Every testbench runs at every crossing in a signoff sim
+# of its own, because signoff leaves a row out of values.csv when any of its
+# runs fails. The density runs are queued first because they are the long ones.
+CROSSING_BENCHES := powerup bias_loop dac noise stability polarity dac_charge density
+CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high tt_rc_bcs tt_rc_wcs slow_rc_bcs fast_rc_wcs
+CROSSING_JOBS ?= 3
+
+crossings: layout
+	@rm -rf build/crossings
+	@for bench in density $(filter-out density,$(CROSSING_BENCHES)); do \
+	  for corner in $(CROSSING_CORNERS); do echo "$$bench $$corner"; done; \
+	done | xargs -P $(CROSSING_JOBS) -L 1 sh -c '\
+	  case $$0 in density) extra=" --at iin=1e-6";; *) extra="";; esac; \
+	  mkdir -p build/crossings/$$0; \
+	  log=build/crossings/$$0/$$1.log; \
+	  command="$(SIGNOFF) sim crossings/verapulse.toml $$0 --corner $$1$$extra --samples 0 -j 1 --out build/crossings/$$0/$$1"; \
+	  echo "$$ $$command" > $$log; \
+	  $$command >> $$log 2>&1; \
+	  echo "exit status $$?" >> $$log; \
+	  grep "^row " $$log | sed "s/^/$$0 $$1: /"; \
+	  true'
+	$(PYTHON) crossings/table.py build/crossings $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ DAC1 charge per clock for each pair of previous and present bits
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include clock.inc
 
 .param vdd=1.2
 .param period={1/512k}
@@ -31,8 +32,6 @@ Xlatch vdd 0 outn outp q qb srlatch
 Iref iref 0 1u
 Rref iref 0 1G
 * wire loads of the top level
-Cw_out1 out1 0 40f
-Cw_out2 out2 0 40f
 Cw_dump dump 0 40f
 Cw_q q 0 30f
 Cw_qb qb 0 30f
@@ -47,7 +46,7 @@ Cload q 0 3f
 Vdd vdd 0 {vdd}
 
 * 512 kHz clock, rising at period/2 + k period, through 50 ohm as in the density testbench
-Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2 - 2n} {period})
+Xclk clk_src clock_source delay={period/2} high={vdd} period={period}
 Rclk clk_src clk 50
 
 * Bit sequence, one value a clock, changed half a clock before the edge that

@@ -11,6 +11,7 @@ verapulse density testbench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include clock.inc
 
 .param vdd=1.2
 .param iin=1e-6
@@ -43,7 +44,7 @@ Rref iref 0 1G
 Cref iref 0 1p
 
 * clock and reset
-Vclk clk_src 0 PULSE(0 {vdd} {tclock} 2n 2n {period/2 - 2n} {period})
+Xclk clk_src clock_source delay={tclock} high={vdd} period={period}
 Rclk clk_src clk 50
 Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease + 10n} {vdd})
 Rrst rst_src rst_n 1k
@@ -53,10 +54,10 @@ Xdut vdd 0 iin iref clk rst_n q dsm
 * flip-flop D input (sg13g2_dfrbp_1, 1.5 to 2.7 fF)
 Cload q 0 3f
 
-* Keep these options. With gear, and with the default truncation-error
-* tolerance, more runs stopped with 'timestep too small' at a clock edge; with
-* these, 5 of the 36 density runs still do (see the design failures).
-.options method=trap reltol=1e-4 trtol=1
+* Keep rshunt. Without it the runs at the fast corner stopped with 'timestep too
+* small' at clock edges once reltol was 7e-5 or tighter, naming an R12 node; the
+* 1 Tohm to ground on every node takes 0.7 pA from iin (see the design failures).
+.options method=trap reltol=1e-4 rshunt=1e12
 .save v(rst_n) v(clk) v(q) v(vdd) i(vmeas)
 .tran 100n {tstop}
 .csparam tcount={tcount}

@@ -50,3 +50,8 @@ Cservo2 servo2 0 1
 Rservo2 servo2 0 1e9 noisy=0
 Bdrive2 0 vg2 I = 5u * tanh(v(servo2) / 5)
 .nodeset v(iin)=0.68 v(x1)=0.68 v(vg2)=0.68 v(x2)=0.68 v(servo1)=2 v(servo2)=-0.5
+
+* 1 Tohm from every node to ground
+* Without it the operating point failed at ss, -20 C with the passives at bcs,
+* and the transient fallback settled on a point with the servos at their limits.
+.options rshunt=1e12

@@ -24,10 +24,14 @@ print x1_mv x2_mv dac_ua vcm_v
 
 * The estimate stands only on a balanced operating point with the DAC at its current.
 if abs(x1_mv) < 100 & abs(x2_mv) < 100 & abs(dac_ua - 2) < 0.1
-  noise v(x1) iph dec 20 10 1k
+  noise v(x1) iph dec 20 10 1k 1
   setplot noise2
   let in_pa = 1e12 * inoise_total
   print in_pa
+
+  * every generator's share, for the post script
+  set filetype=ascii
+  write noise_total.raw
 else
   echo "operating point not balanced: no noise figure"
 end

@@ -4,6 +4,7 @@ Comparator and latch polarity, delay, offset and kickback
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include clock.inc
 .param vdd=1.2
 .param period=1.953125u
 .param vcm=0.68
@@ -12,7 +13,7 @@ Comparator and latch polarity, delay, offset and kickback
 Vsupply vdd 0 {vdd}
 
 * clock through 1 kohm and a 20 fF wire
-Vclock clk_source 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+Xclock clk_source clock_source delay={period/2} high={vdd} period={period}
 Rclock clk_source clk 1k
 Cclock clk 0 20f
 

@@ -11,6 +11,7 @@ verapulse power-up testbench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include clock.inc
 
 .param vdd=1.2
 .param period={1/512k}
@@ -33,14 +34,14 @@ Rref iref 0 1G
 Cref iref 0 1p
 
 * clock running, reset held
-Vclk clk_src 0 PULSE(0 {vdd} {tclock} 2n 2n {period/2 - 2n} {period})
+Xclk clk_src clock_source delay={tclock} high={vdd} period={period}
 Rclk clk_src clk 50
 Rrst 0 rst_n 1k
 
 Xdut vdd 0 iin iref clk rst_n q dsm
 Cload q 0 3f
 
-.options method=trap reltol=1e-4 trtol=1
+.options method=trap reltol=1e-4 rshunt=1e12
 .save v(vdd) v(iref) v(xdut.iref_dac) v(xdut.ik) v(xdut.nbias) v(xdut.vcm)
 .tran 100n 200u
 

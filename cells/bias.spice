@@ -11,13 +11,23 @@ XP2 iref_dac pgate vdd vdd sg13_lv_pmos w=16u l=135u
 * ff 85 C. As a plain diode, P0 would pass that out of iref and the DAC would
 * run 4 to 10 % low, so a follower drives pgate and the leakage goes to vss.
 XNh vdd iref pgate vss sg13_lv_nmos w=4u l=1u
-XNhs pgate nbias vss vss sg13_lv_nmos w=4u l=4u
+XNhs1 pgate nbias vss vss sg13_lv_nmos w=4u l=4u $ two units put the pgate pole near 80 kHz
+XNhs2 pgate nbias vss vss sg13_lv_nmos w=4u l=4u
 
-* helper loop compensation
-* Keep this a plain capacitor. A MOS series resistor gave a better step
-* response but turned the supply ramp into a limit cycle.
-XC1 iref vss cap_cmim w=75u l=75u
-XC2 iref vss cap_cmim w=75u l=75u
+* helper loop compensation, 16.8 pF with a zero near 60 kHz
+* The resistor is rsil, not MOS. A MOS resistor here turned the supply ramp
+* into a limit cycle. Without the zero the loop had only 40 to 48 degrees of
+* phase margin (see the design failures).
+XRz1 iref rz1 vss rsil w=0.5u l=1447u
+XRz2 rz1 rz2 vss rsil w=0.5u l=1447u
+XRz3 rz2 rz3 vss rsil w=0.5u l=1447u
+XRz4 rz3 rz4 vss rsil w=0.5u l=1447u
+XRz5 rz4 rz5 vss rsil w=0.5u l=1447u
+XRz6 rz5 rz6 vss rsil w=0.5u l=1447u
+XRz7 rz6 rz7 vss rsil w=0.5u l=1447u
+XRz8 rz7 zero vss rsil w=0.5u l=1447u
+XC1 zero vss cap_cmim w=75u l=75u
+XC2 zero vss cap_cmim w=75u l=75u
 
 * start-up, released once nbias is up
 XPsu start vss vdd vdd sg13_lv_pmos w=0.5u l=80u

@@ -33,8 +33,6 @@ XCsup2 vdd vss cap_cmim w=74.5u l=74.5u
 * estimated wire loads
 Cw_vcm vcm vss 200f
 Cw_vcmc vcmc vss 30f
-Cw_out1 out1 vss 40f
-Cw_out2 out2 vss 40f
 Cw_dump dump vss 40f
 Cw_q q vss 30f
 Cw_qb qb vss 30f
@@ -42,8 +40,6 @@ Cw_outp outp vss 10f
 Cw_outn outn vss 10f
 Cw_clk clk vss 20f
 Cw_nbias nbias vss 100f
-Cw_iref_dac iref_dac vss 40f
-Cw_ik ik vss 40f
 Cw_rst_n rst_n vss 10f
 
 .ends dsm

@@ -5,7 +5,8 @@ The plan was reviewed before design by reading and hand calculation, with ideal
 difference-equation models of the loop. Each case below was a fault that could
 be shown with numbers. The table gives the failing case, its severity, the fix,
 and the testbench or run that now covers it. A second review of the plan added
-case S1.
+case S1, and a review of the first cut (its cells, testbenches and sign-off run)
+added cases V1 to V4.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +24,9 @@ case S1.
      - serious
      - M1 and M2 keep L of 80 um or more and are widened for a low overdrive.
        vcm is held in 0.62 to 0.75 V and x1 is budgeted at +-0.15 V.
-     - dac testbench at 1.08 V at every corner (row dac_flatness); the crossings
-       ss and ff at 85 C, 1.08 V were run during block design (listed open as
-       ``crossings``).
+     - dac testbench at 1.08 V at every corner (row dac_flatness, on the
+       extracted DAC core); the same testbench at the crossings ss and ff at
+       85 C, 1.08 V (make crossings).
    * - R2
      - 400 um2 mirrors at a high overdrive give 38 to 51 pA for the DAC core and
        about 40 pA for the 1:2 PMOS mirror, 53 to 65 pA in total against 60 pA.
@@ -113,3 +114,41 @@ case S1.
      - rows dac_run_charge and dac_input_charge (at most 1 fC each); the
        model testbench (row sndr) is not built yet; listed open as
        ``model-dac-charge``.
+   * - V1
+     - 5 of the 27 density_mismatch runs stopped with 'timestep too small' at
+       a clock edge, so the row had no figure. Newton ran away through the
+       clock buffer, comparator, latch and switch drivers across one coarse
+       step until the PSP model returned NaN.
+     - serious
+     - Every clocked testbench (density, powerup, polarity, dac_charge) takes
+       its clock from eight 0.25 ns ramps in series, so every 0.25 ns of an
+       edge is a breakpoint. Runs at the fast corner with tighter tolerances
+       still stopped, at an R12 node, until the density and power-up
+       testbenches set rshunt=1e12.
+     - density_mismatch with all 27 runs, in CI.
+   * - V2
+     - A whole-circuit run took about 3 minutes on an idle core and 4 to 5
+       minutes in CI, before the V1 fix added points.
+     - minor
+     - trtol back at its default, which the stepped clock allows. The counts
+       of ones were compared with a run at halved tolerances (reltol=5e-5,
+       trtol=3.5) at every corner and input.
+     - the run time and CI wall time recorded in the README.
+   * - V3
+     - The gate-helper loop of the bias cell is a feedback amplifier whose
+       stability only the power-up transient showed. Opened at the follower's
+       gate it had 40 to 48 degrees of phase margin.
+     - serious
+     - 156 kohm of rsil in series with the 16.8 pF on iref (a zero near
+       60 kHz) and two follower sink units in place of one.
+     - bias_loop testbench, row pm_bias (60 degrees or more) at every corner.
+   * - V4
+     - rst_n must stay low 80 us after vdd reaches 1.08 V, and the bias took
+       74.2 us at the fast corner, so a crossing could pass 80 us.
+     - minor
+     - The V3 fix brought the power-up settling to about 54 us at the three
+       corners. At ff, 85 C, 1.32 V with the passives at wcs it still takes
+       87.9 us, and that case is open.
+     - powerup_settle at every corner in CI; the powerup testbench at the
+       crossings (make crossings); listed open as
+       ``crossing-powerup-fast_rc_wcs``.

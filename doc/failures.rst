@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut of the modulator was designed,
-with its cause and the fix that went in. The figures come from testbenches run
-on the schematic: each block's testbench while the block was designed, and, for
-the last two entries, the density testbench of the whole circuit.
+Each entry is a failure met while the modulator was designed, with its cause
+and the fix that went in. The figures come from testbenches run on the
+schematic (each block's testbench while the block was designed, and the density
+testbench of the whole circuit), except where an entry names the extracted DAC
+core.
 
 OTA gain short of 60 dB
 -----------------------
@@ -140,29 +141,123 @@ drop of the supply.
 Whole-circuit transients stopped at clock edges
 -----------------------------------------------
 
-ngspice stopped some density runs with 'timestep too small', always within a
-nanosecond of a clock edge, naming node iin or the photodiode junction. The
-runs are deterministic: the same deck stops at the same instant every time.
-With method=gear and reltol=1e-4, 4 of 24 mismatch draws at tt, 1 uA stopped
-within 150 us, and over the full 715 us about a third of all runs did.
+ngspice stopped 5 of the 36 density runs of the first cut with 'timestep too
+small', always within a nanosecond of a clock edge and naming some unrelated
+node. All five were mismatch draws. A study of two of them found the cause.
+At one attempted time point across a clock edge (a 0.8 ns step in one draw, a
+10 ns step that ran past the 2 ns edge in the other) Newton overshot through
+the clock buffer, the StrongARM, the SR latch and the switch drivers, to tens
+of volts and then megavolts. The kit's PSP model has no voltage limiting, so it
+was finally evaluated at such biases and returned NaN, and no later step could
+converge. Tighter tolerances, gear, rshunt and KLU only moved the stops.
 
-What was seen: ngspice's show command, at the last accepted point before a
-stop, gives NaN for every device except those tied only to vdd and vss; the
-same deck stopped 0.6 ns earlier, or a deck that does not stop, gives none.
-So one Newton solve produced NaN, ngspice accepted it, and no later step could
-converge, whatever its size: itl4=100 stops at the identical instants. The
-source of the NaN was not found. It is not the induced-gate-noise path of the
-kit's PSP model: a scratch copy of the models with swign=0 stopped every
-failing run at the same instant (the copy was never used for any figure).
+The bench clock is now built from eight 0.25 ns ramps in series
+(benches/clock.inc), so every 0.25 ns of each edge is a breakpoint and no step
+spans more of an edge than that. With it the truncation-error tolerance could
+go back to its default (trtol=1 had been added against the stops), and a run
+at tt, 1 uA takes 112 s in place of 174 s on a shared machine.
 
-What was tried, each on the same draws: a supply with 0.1 to 10 ohm in series
-(worse, so the supply is ideal); abstol=1e-13 with chgtol=1e-16 (4 of 12 full
-runs stopped, at twice the run time); rshunt=1e12 (7 of 12); the KLU solver
-(4 of 12); the photodiode capacitance to ground (3 of 24 over 150 us); a smooth
-tanh clock without breakpoints (24 of 24 stopped, early); trtol=1 (none of 24
-over 150 us, but 8 of the 36 full density runs). The benches now use
-method=trap, reltol=1e-4 and trtol=1: 5 of the 36 full runs stop, all of them
-mismatch draws, and a run takes a quarter less time than with gear. Where both
-option sets finished, the counts of ones agree within one and the power within
-0.01 uW. The draws that stop are listed against the density_mismatch row in
-the open items.
+A second cause showed once the tolerances were halved to check the counts. At
+the fast corner, with reltol of 7e-5 or tighter, runs still stopped at clock
+edges (rising and falling, during reset and after it), now with finite device
+states and the step cut to 1.25e-19 s, naming a node inside R12. Gear and a
+clock of sixteen ramps stopped as well, and sixteen ramps stopped even at the
+normal reltol=1e-4. The same deck ran through with plain resistors in place
+of the rsil devices, and with rshunt=1e12 (at the operating point ngspice also
+warns of a singular matrix at an R12 node). The density and power-up benches
+now set rshunt=1e12, which takes 0.7 pA from iin. With it every run of a
+sweep of reltol from 3e-5 to 2e-4 at tt, slow and fast (1.8 uA, the first
+150 us) ran through, and so did sixteen ramps at reltol=1e-4.
+
+Phase margin of the bias helper loop
+------------------------------------
+
+Once the gate-helper loop of the bias cell was opened at the follower's gate
+(bias_loop testbench), it showed only 40 to 48 degrees of phase margin with
+the plain 16.8 pF on iref. Its second pole lies at the PMOS gate node, which
+carries about 50 pF of long-channel gates. Four follower sink units instead of
+one brought only 50 to 58 degrees, because part of the excess phase does not
+move with the follower current, and 33.6 pF gave 67 to 72 degrees but slower
+power-up and twice the capacitor area. The capacitor now sits behind 156 kohm
+of rsil (eight units of the R12 resistor), which puts a zero near 60 kHz, and
+the follower sinks two units. The margin is 71 to 84 degrees, and the power-up
+settling fell from 74 to about 54 us.
+
+Noise stretch missed by the DAC core and reference mirror
+---------------------------------------------------------
+
+The first cut gave 45.7 pA against the 45 pA stretch at the fast corner. Its
+contributions were the PMOS reference mirror 34.1 pA (XP0 alone 27.9 pA,
+because its noise reaches the DAC twice) and the DAC core 29.4 pA. Lengthening
+the PMOS mirror to 19.5/165 um brought only 44.7 pA and cost both bias loop
+margin and power-up time. The DAC core mirror units are now 12/120 um in place
+of 12/90 um, which gives 43.5 pA at the fast corner on the extracted core and
+moves dac_flatness from 0.09 to 0.13 %.
+
+Layout of the DAC core
+----------------------
+
+The first script placed no devices, because the kit's PCell library names the
+LV NMOS ``nmos``, not ``sg13_lv_nmos``. DRC then flagged pSD.b where the tie
+stripes stood 0.3 um from the bottom ring (the gap is now 0.45 um), Pin.e where
+the vss pin box was wider than the 0.26 um ring metal (pin boxes are 0.2 um),
+and pSD.j when the column gap was cut to 1.2 um (pSD must stay 0.3 um from an
+NMOS gate, so the gap is 1.3 um).
+
+Planted DAC fault hidden by the extraction
+------------------------------------------
+
+The planted fault of the first cut drew the Vk generator M5 ten times too wide
+in cells/dac_core.spice. Once the benches simulated the DAC core from its
+layout, a change to the schematic alone no longer reached dac_flatness. The
+fault now sits in the bias cell, which is still simulated from its schematic:
+the Vk generator current source XPk drawn with L = 300 um in place of 30 um.
+dac_flatness then reads 0.60 to 3.0 %, against 0.3 %.
+
+Power-up settling at ff, 85 C with the passives at wcs (open)
+--------------------------------------------------------------
+
+At this crossing the bias takes 87.9 us to settle after vdd reaches 1.08 V,
+over the 80 us for which rst_n is held low (powerup testbench, slowest node
+iref_dac). The time grows with both passives, 46 us at tt with rsil and
+cap_cmim at bcs against 68 us at wcs (63 us with rsil alone at wcs, 58 us
+with cap_cmim alone). The start-up lets pgate go once nbias is up, and iref
+then charges the 16.8 pF at only a few hundred nA while the follower is still
+off. The zero resistor in series with the capacitor also leaves a slow tail,
+about 8 us, as a pole-zero doublet would. What was tried at this crossing and
+at tt with wcs passives, none of it enough:
+
+- a wider pgate pull-down (XPsl 2/1, 4/1 and 8/0.5 um): 83 to 84 us, or no
+  settling within 200 us
+- 12.7 and 10.8 pF on iref: 77 to 78 us here but 67 and 72 us at tt, wcs
+- a start-up released by iref in place of nbias: a relaxation oscillation
+- three and four follower sink units: no settling within 200 us
+- the DAC core mirror at L = 90 um: 85.4 us
+
+The case stays open in signoff/pending.
+
+Operating point of the small-signal testbenches at -20 C
+--------------------------------------------------------
+
+At ss, -20 C, 1.08 V with the passives at bcs, the noise and stability
+testbenches found no DC operating point, and the transient fallback settled
+with both servos at their limits (x1 at +402 mV, DAC at -5 uA), so they gave
+no figure. rshunt=1e12 in the shared testbench part fixes it, and the figures
+at the three corners of CI did not move. At ff, -20 C, 1.32 V the operating
+point still fails, with NaN in the bias cell after every fallback. Nodesets
+taken from the end of the power-up run, more gmin and source steps, a larger
+gmin and rshunt=1e10 did not help, so that case stays open in signoff/pending.
+
+vcm steps with q (open)
+-----------------------
+
+At ss, -20 C, 1.08 V with the passives at bcs the power-up testbench reported
+118.9 us, although iref, iref_dac and nbias had settled by about 42 us. The
+slowest node was vcm. During reset q keeps toggling, and each change moves
+dump by about 10 mV and vcm by 1.5 to 1.8 mV (at tt, slow and fast too),
+because the dump follower and the vcm generator share the gate node fgate.
+The mean of those steps wanders by more than the 2 mV band of the
+measurement. The same step reaches iin through OTA1 in operation, where the
+photodiode's 10 pF turns it into about 16 fC at each change of q, returned
+at the next change. Giving the dump follower a gate node of its own is the
+fix still to be made, and the case stays open in signoff/pending.

@@ -8,11 +8,12 @@ class BadWaveform(ValueError):
     """The table is missing, garbled, or lacks what the measurement needs."""
 
 
-def read_table(path, names):
+def read_table(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: [floats]}.
 
-    Names are compared in lower case. Every name asked for must be present, the time
-    column must rise, and every field must be a finite number.
+    Names are compared in lower case. Every name asked for must be present, the scale
+    column (time, or frequency for an AC sweep) must come first and rise, and every
+    field must be a finite number.
     """
     path = Path(path)
     if not path.is_file():
@@ -21,9 +22,9 @@ def read_table(path, names):
     if len(lines) < 3:
         raise BadWaveform(f"{path} holds no waveform")
     header = [word.lower() for word in lines[0]]
-    if header[0] != "time":
-        raise BadWaveform(f"{path} does not start with a time column")
-    wanted = ["time", *(name.lower() for name in names)]
+    if header[0] != scale:
+        raise BadWaveform(f"{path} does not start with a {scale} column")
+    wanted = [scale, *(name.lower() for name in names)]
     if missing := [name for name in wanted if name not in header]:
         raise BadWaveform(f"{path} has no column {', '.join(missing)}")
     columns = {name: [] for name in wanted}
@@ -38,9 +39,9 @@ def read_table(path, names):
             raise BadWaveform(f"{path} line {number} holds a value that is not finite")
         for name in wanted:
             columns[name].append(values[header.index(name)])
-    time = columns["time"]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise BadWaveform(f"{path}: time runs backwards")
+    steps = columns[scale]
+    if any(later < earlier for earlier, later in zip(steps, steps[1:])):
+        raise BadWaveform(f"{path}: {scale} runs backwards")
     return columns
 
 
