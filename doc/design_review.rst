@@ -106,8 +106,8 @@ added cases V1 to V4.
        transistors of the clock-to-iin path (comparator, latch, switch
        buffers, DAC and the dump follower) for all four previous and present
        bit pairs, with 3 mV and 150 mV comparator inputs, at every corner.
-       In the signoff run of commit e3ed083 (schematic), a run of ones adds
-       at most 0.59 fC (tt), not 4 fC:
+       In the CI run of commit b91bae2 (schematic, with the DAC core from its
+       extraction), a run of ones adds at most 0.79 fC (fast), not 4 fC:
        the switch turns on and off about equally late after the clock. The
        model must take these charges, and q is to be retimed if SNDR then
        fails.
@@ -146,8 +146,8 @@ added cases V1 to V4.
      - rst_n must stay low 80 us after vdd reaches 1.08 V, and the bias took
        74.2 us at the fast corner, so a crossing could pass 80 us.
      - minor
-     - The V3 fix brought the power-up settling to about 54 us at the three
-       corners. At ff, 85 C, 1.32 V with the passives at wcs it still takes
+     - The V3 fix brought the power-up settling to 53.6 to 54.3 us at the
+       three corners (CI run of commit b91bae2). At ff, 85 C, 1.32 V with the passives at wcs it still takes
        87.9 us, and that case is open.
      - powerup_settle at every corner in CI; the powerup testbench at the
        crossings (make crossings); listed open as

@@ -19,74 +19,125 @@ and uses only sg13_lv MOS, cap_cmim and rsil.
         steered <--+                 steered <-----+<-- icentre 0.5 uA   StrongARM -- SR latch --> q
                    |                                                     (clk, vcm tap)      |
      dac_switch <----------------------------------------------------------------------------+
-     dac_core: wide-swing cascode mirror with precise gain, Vk from one generator
-     bias: 1 uA from iref, 1:2 PMOS mirror (L = 135 um), vcm, dump follower, nbias
+     dac_core: wide-swing cascode mirror with precise gain, Vk from one generator, drawn (L = 120 um units)
+     bias: 1 uA from iref, 1:2 PMOS mirror (L = 135 um) with a gate-helper loop, vcm, dump follower, nbias
      int_reset: shorts C1 and C2 while rst_n is low
 ```
 
 ## Results
 
-Every figure below comes from one whole run, the `signoff run signoff/verapulse.toml`
-that `.ci/run` made on a clean clone of commit e3ed083 on 2026-12-25 (verdict
-SIGNOFF OPEN), on the schematic: no block is drawn yet, so
-nothing here is from an extracted layout, and nothing is from a model. The Run
-column names the testbench of that run; each row takes its worst case over the
-corners tt, slow (ss, -20 C, 1.08 V) and fast (ff, 85 C, 1.32 V) unless it says
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
+b91bae2 with an empty HOME, on 2026-12-25, which ran `signoff run` on both
+configurations. `signoff/dac_core.toml` ended SIGNOFF PASS and
+`signoff/verapulse.toml` SIGNOFF OPEN. The DAC core is drawn, and every
+testbench that holds it simulates its extraction (Magic, capacitance only).
+Every other block is simulated from its schematic, and nothing here comes from
+a model. Each row takes its worst case over the corners tt, slow (ss, -20 C,
+1.08 V, passives wcs) and fast (ff, 85 C, 1.32 V, passives bcs) unless it says
 otherwise.
 
-| Row | Limit | Result | Worst at | Run | Status |
-|---|---|---|---|---|---|
-| density_typical: bit-density error at 0.2, 1.0, 1.8 uA, tt | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | density | met (schematic) |
-| density: the same at every corner | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | density | met (schematic) |
-| density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.67 %FS in the 22 of 27 runs that finish | fast, 0.2 uA | density | open: ngspice stops 5 runs (see below) |
-| dac_flatness: DAC current over VG +-150 mV at 1.08 V | <= 0.3 % | 0.091 % | fast | dac | met on the schematic; the row asks for the extracted DAC core, not drawn yet |
-| noise: input-referred, 10 Hz to 1 kHz | <= 60 pA | 45.7 pA | fast | noise | met (schematic) |
-| noise_stretch | <= 45 pA | 45.7 pA | fast | noise | missed (stretch, gates nothing) |
-| pm_int1: first integrator phase margin | >= 60 deg | 68.6 deg | fast | stability | met (schematic) |
-| pm_int2: second integrator phase margin | >= 60 deg | 94.5 deg | fast | stability | met (schematic) |
-| power: total at 1 uA, tt | <= 100 uW | 41.8 uW | tt | density | met (schematic) |
-| sndr, sndr_stretch, model_agreement | >= 76 dB, >= 82 dB, <= 1.5 %FS | none | | | open: the model is not built |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, >= 0 ns, >= 0 ns | none | | | open: dsm_ctrl is not written |
-| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 74.2 us | fast | powerup | met (schematic) |
-| polarity_above (own row): q at x2 = vcm + 5 mV | >= 0.9 vdd | 1.00 vdd | fast | polarity | met (schematic) |
-| polarity_below (own row): q at x2 = vcm - 5 mV | <= 0.1 vdd | 9.4e-6 vdd | fast | polarity | met (schematic) |
-| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 16.3 mV | fast | dac | met (schematic) |
-| vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | dac | met (schematic) |
-| dac_run_charge (own row): DAC1 charge added by each run of ones | <= 1 fC | 0.59 fC | tt | dac_charge | met (schematic) |
-| dac_input_charge (own row): change of DAC1's edge charge between 3 mV and 150 mV comparator inputs | <= 1 fC | 0.85 fC | slow | dac_charge | met (schematic) |
+| Row | Limit | Result | Worst at | Testbench | Source | Status |
+|---|---|---|---|---|---|---|
+| density_typical: bit-density error at 0.2, 1.0, 1.8 uA, tt | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | density | schematic, extracted DAC core | met |
+| density: the same at every corner | <= 2 %FS | 0.67 %FS | fast, 1.8 uA | density | schematic, extracted DAC core | met |
+| density_mismatch: 3 mismatch draws per corner and input, 27 runs | <= 2 %FS | 0.67 %FS | fast, 1.0 uA, draw 2 | density | schematic, extracted DAC core | met, all 27 runs finish |
+| dac_flatness: DAC current over VG +-150 mV at 1.08 V | <= 0.3 % | 0.130 % | fast | dac | extracted DAC core, schematic bias and switches | met |
+| noise: input-referred, 10 Hz to 1 kHz | <= 60 pA | 43.5 pA | fast | noise | schematic, extracted DAC core | met |
+| noise_stretch | <= 45 pA | 43.5 pA | fast | noise | schematic, extracted DAC core | met (stretch) |
+| pm_int1: first integrator phase margin | >= 60 deg | 68.6 deg | fast | stability | schematic, extracted DAC core | met |
+| pm_int2: second integrator phase margin | >= 60 deg | 94.6 deg | fast | stability | schematic, extracted DAC core | met |
+| power: total at 1 uA, tt | <= 100 uW | 43.1 uW | tt | density | schematic, extracted DAC core | met |
+| sndr, sndr_stretch, model_agreement | >= 76 dB, >= 82 dB, <= 1.5 %FS | none | | | | open: the model is not built |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, >= 0 ns, >= 0 ns | none | | | | open: dsm_ctrl is not written |
+| pm_bias (own row): phase margin of the bias cell's gate-helper loop | >= 60 deg | 71.1 deg | fast | bias_loop | schematic, extracted DAC core | met |
+| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 54.3 us | fast | powerup | schematic, extracted DAC core | met at the three corners, missed at two crossings (below) |
+| polarity_above (own row): q at x2 = vcm + 5 mV | >= 0.9 vdd | 1.00 vdd | fast | polarity | schematic | met |
+| polarity_below (own row): q at x2 = vcm - 5 mV | <= 0.1 vdd | 9.4e-6 vdd | fast | polarity | schematic | met |
+| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 16.4 mV | fast | dac | extracted DAC core, schematic bias and switches | met |
+| vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | dac | schematic | met |
+| dac_run_charge (own row): DAC1 charge added by each run of ones | <= 1 fC | 0.79 fC | fast | dac_charge | schematic, extracted DAC core | met |
+| dac_input_charge (own row): change of DAC1's edge charge between 3 mV and 150 mV comparator inputs | <= 1 fC | 0.92 fC | slow | dac_charge | schematic, extracted DAC core | met |
+| DAC core DRC (kit KLayout deck) and LVS | 0 errors, match | 0 errors, 15 devices and 5 ports match | | signoff/dac_core.toml | extracted | met |
+| dac_core_flatness (own row): DAC1 and DAC2 currents over a 0.44 to 0.87 V drain, ideal references, 1.08 V | <= 0.3 % | 0.22 % | fast | dac_core | extracted | met |
+| latchup_tie_distance (own row): N+ active farther than 20 um from a substrate tie (LU.b) | 0 | 0 (worst distance 6.35 um) | | rules | drawn layout | met |
+| wide_metal_spacing (own row): spaces beside wide metal under the kit's wide-metal rules | 0 | 0 | | rules | drawn layout | met |
 
-In the dac_charge testbench of the same run, a run of ones adds +0.59 fC (tt), +0.06 fC
-(slow) and -0.52 fC (fast): the switch turns on 1.7 to 2.9 ns after the clock
-edge and off about as late, so the two edges nearly cancel. The real-number
-model, which must carry these charges into the SNDR, is not built yet.
+Both planted faults are caught in the same run: the Vk generator's current
+source drawn with L = 300 um (dac_flatness fails at every corner) and the out1
+strap of the drawn core left without its via to M4b (LVS fails).
 
-The planted fault (a Vk generator sized so that the DAC's M2 leaves saturation)
-is caught by dac_flatness in the same run.
+The DAC core measures 93.8 x 146.2 um (13,711 um2). Its mirror units are
+L = 120 um, where the plan had 90 um, so that the noise stretch is met (see
+below), and it is larger than the 8,000 um2 of the plan.
 
-Open: in 5 of the 27 mismatch runs of the density testbench (tt 1.0 uA draws 1
-and 3, tt 1.8 uA draw 2, slow 0.2 uA draw 1, slow 1.0 uA draw 3) ngspice stops
-with "timestep too small" at a clock edge, after one Newton solve has left NaN
-in the circuit state; the cause is not found, and what was tried is in
-`doc/failures.rst`. Those runs give no figure, so density_mismatch is not
-measured and stands in `signoff/pending`.
+![DAC core layout](doc/dac_core_layout.png)
 
-A whole-circuit run (`make typical`) takes 4 min 55 s on one core of this
-machine, over the plan's aim of 3 minutes. `.ci/run` on a clean clone with an empty
-HOME, which runs the whole `signoff run`, took 18 min 28 s on the 8 cores of this
-machine (commit e3ed083).
+The layout above is drawn by `layout/dac_core.py` (`make layout`), which also
+writes this picture. The seven L = 120 um units stand in one row, ordered
+D M1a M2a M2c M2b M1b D, so that M1, DAC1 and DAC2 share one centroid, with the
+cascodes under them in the same order, M5 beside the right dummy, and substrate
+ties around and between the columns.
+
+### Noise contributions
+
+The noise testbench lists every device's share of the input-referred noise.
+At the fast corner, the worst, the same CI run gives:
+
+| Block | Devices | Noise, 10 Hz to 1 kHz |
+|---|---|---|
+| bias: PMOS reference mirror and the rest | XP0 27.7 pA, XP1 and XP2 13.9 pA each, XNb 4.0 pA | 34.5 pA |
+| dac_core (extracted) | the four M1 and M2 units, 12.8 to 13.0 pA each | 25.8 pA |
+| ota (first integrator) | its PMOS loads, 2.6 to 2.7 pA each | 5.6 pA |
+| switches, second OTA, reset, comparator | | 0.2 pA together |
+| other sources (resistors, photodiode shunt) | | 0.6 pA |
+| total | | 43.5 pA |
+
+The PMOS reference mirror dominates. XP0, its diode side, counts twice,
+because its noise reaches both DAC halves. The DAC core mirror units were
+lengthened from 90 to 120 um, which took the total from 45.7 to 43.5 pA.
+Lengthening the PMOS mirror instead, to 19.5/165 um, gave only 44.7 pA and
+cost both bias loop margin and power-up time.
+
+### Crossings
+
+Each block's shortest testbench was also run at seven crossings of the
+specification's ranges (`make crossings`, outside CI; doc/crossings.rst has the
+table and the run, which was made on the working tree that became commit
+633822e). Every row is met there except three cases, which stand in
+`signoff/pending`:
+
+- at ff, 85 C, 1.32 V with rsil and cap_cmim at wcs, the bias takes 87.9 us to
+  settle, over the 80 us for which rst_n is held low;
+- at ss, -20 C, 1.08 V with the passives at bcs, powerup_settle reads 118.9 us
+  because vcm steps by about 1.7 mV with q (1.5 to 1.8 mV at every corner),
+  through the gate node that the dump follower shares with the vcm generator;
+- at ff, -20 C, 1.32 V the noise and stability testbenches find no DC operating
+  point, so they give no figure there.
+
+### Run time
+
+`make typical` takes 2 min 0 s on an idle core of this machine (commit
+b91bae2). The CI run above took 9 min 37 s on the 8 cores of this machine.
+
+In the density testbench at halved tolerances (reltol=5e-5, trtol=3.5), run
+outside CI on the working tree that became commit 633822e, the counts of ones
+agree with the normal tolerances within one at eight of the nine corner and
+input points, and differ by two at slow, 1.0 uA (149 against 151), where the
+error reads 0.33 %FS either way.
 
 ## Running it
 
-Two commands on a fresh machine of this kind (ngspice 45, the ihp-sg13g2 PDK
-under `$PDK_ROOT` and `signoff` are part of the machine):
+Two commands on a fresh machine of this kind (ngspice 45, KLayout, the
+ihp-sg13g2 PDK under `$PDK_ROOT` and `signoff` are part of the machine):
 
 ```
-make typical     # whole modulator at the typical corner, 1 uA in; prints density and error_pct
+make typical     # draws the DAC core, then the whole modulator at the typical corner, 1 uA in; prints density and error_pct
 .ci/run          # installs what the tests use, then runs pytest and signoff on every configuration
 ```
 
-`make typical` runs `signoff sim signoff/verapulse.toml density --corner tt --at iin=1e-6 --samples 0`
-and takes 4 min 55 s on one core; it leaves out the mismatch draws. `.ci/run` calls `make test`.
+`make typical` runs `make layout` and then
+`signoff sim signoff/verapulse.toml density --corner tt --at iin=1e-6 --samples 0`,
+which leaves out the mismatch draws. `.ci/run` calls `make test`.
 
 The project needs `signoff`, the sign-off tool of this machine. `make test`
 runs it whole on each configuration in `signoff/`. Its last line is the verdict,
@@ -94,28 +145,41 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
 stands in `signoff/pending`, which CI prints at the end and which lists every
 row and part of the specification that is not met or not built yet.
 
+Other targets: `make layout` draws the DAC core into `build/gds/dac_core.gds`,
+and `make crossings` runs the crossing table (about 5 minutes on 7 cores).
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `dsm.spice` |
+| `layout/` | the DAC core layout script and the project's own check of two kit rules |
 | `benches/` | ngspice testbenches run by signoff |
-| `measure/` | Python measurements that the testbenches hand their waveforms to |
-| `tests/` | pytest tests of the measurements, and planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the project's configuration and the open items |
-| `doc/` | the design review table and the design failures met |
+| `measure/` | Python measurements that the testbenches hand their results to |
+| `crossings/` | the configuration of the crossing runs and the script that writes their table |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, the project's configurations and the open items |
+| `doc/` | the design review table, the design failures met, the crossing table and the layout picture |
 
 ## Testbenches
 
 | Testbench | What it does | Rows |
 |---|---|---|
 | density | whole circuit from a supply ramp, reset released 80 us after vdd reaches 1.08 V, 20 settling and 300 counted clocks at 0.2, 1.0 and 1.8 uA; the photodiode is its current, 10 pF and 100 Mohm, plus its junction, which carries the photocurrent while the supply is still down | density_typical, density, density_mismatch, power |
-| dac | DC sweep of iin over vcm +-150 mV at 1.08 V, DAC held toward iin | dac_flatness |
-| noise | .noise on the first integrator with the DAC held toward iin, input-referred, 10 Hz to 1 kHz | noise, noise_stretch |
+| dac | DC sweep of iin over vcm +-150 mV at 1.08 V, DAC held toward iin | dac_flatness, dac_node_step, vcm_range |
+| noise | .noise on the first integrator with the DAC held toward iin, input-referred, 10 Hz to 1 kHz, with every device's share | noise, noise_stretch |
 | stability | loop gain of each OTA in place, by voltage injection at its inverting input | pm_int1, pm_int2 |
+| bias_loop | loop gain of the bias cell's gate-helper loop, opened at the follower's gate by a voltage injection (a command that reworks the bias netlist signoff hands it) | pm_bias |
 | powerup | bias settling after the supply ramp with rst_n held low | powerup_settle |
 | polarity | comparator and latch with x2 at vcm +- 5 mV | polarity_above, polarity_below |
 | dac_charge | clock, comparator, latch, switch buffers and DAC with iin and vg2 held at vcm; the charge into iin in each clock for every pair of previous and present bits, with comparator inputs of 3 mV and 150 mV | dac_run_charge, dac_input_charge |
+| dac_core (signoff/dac_core.toml) | the DAC core alone from ideal 2 uA and 1 uA references, both outputs swept over 0.44 to 0.87 V at 1.08 V | dac_core_flatness |
+| rules (signoff/dac_core.toml) | `layout/rules.py` on the drawn GDS: LU.b and the wide-metal spacing rules of the kit | latchup_tie_distance, wide_metal_spacing |
+
+Every clocked testbench takes its clock from eight 0.25 ns ramps in series
+(`benches/clock.inc`), so that no time step spans more than 0.25 ns of an
+edge, and the whole-circuit testbenches set rshunt=1e12. Both are needed
+against stops at clock edges (see doc/failures.rst).
 
 The noise and stability testbenches have no DC path through C1 and C2, so each
 integrator gets a noiseless servo that holds its output at vcm, with corners far
