@@ -137,18 +137,21 @@ added cases V1 to V4.
    * - V3
      - The gate-helper loop of the bias cell is a feedback amplifier whose
        stability only the power-up transient showed. Opened at the follower's
-       gate it had 40 to 48 degrees of phase margin.
+       gate it had 40 to 48 degrees of phase margin (bias_loop testbench on
+       the first cut's bias, schematic).
      - serious
      - 156 kohm of rsil in series with the 16.8 pF on iref (a zero near
        60 kHz) and two follower sink units in place of one.
-     - bias_loop testbench, row pm_bias (60 degrees or more) at every corner.
+     - bias_loop testbench, row pm_bias (60 degrees or more) at every corner;
+       71.1 degrees at fast in the CI run of commit b91bae2.
    * - V4
      - rst_n must stay low 80 us after vdd reaches 1.08 V, and the bias took
        74.2 us at the fast corner, so a crossing could pass 80 us.
      - minor
      - The V3 fix brought the power-up settling to 53.6 to 54.3 us at the
        three corners (CI run of commit b91bae2). At ff, 85 C, 1.32 V with the passives at wcs it still takes
-       87.9 us, and that case is open.
+       87.9 us (the make crossings run of the crossing table), and that case
+       is open.
      - powerup_settle at every corner in CI; the powerup testbench at the
        crossings (make crossings); listed open as
        ``crossing-powerup-fast_rc_wcs``.

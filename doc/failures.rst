@@ -155,7 +155,8 @@ The bench clock is now built from eight 0.25 ns ramps in series
 (benches/clock.inc), so every 0.25 ns of each edge is a breakpoint and no step
 spans more of an edge than that. With it the truncation-error tolerance could
 go back to its default (trtol=1 had been added against the stops), and a run
-at tt, 1 uA takes 112 s in place of 174 s on a shared machine.
+at tt, 1 uA takes 112 s in place of 174 s on a shared machine (copies of the
+density testbench at tt, 1 uA, run by hand on the schematic).
 
 A second cause showed once the tolerances were halved to check the counts. At
 the fast corner, with reltol of 7e-5 or tighter, runs still stopped at clock
@@ -167,7 +168,9 @@ of the rsil devices, and with rshunt=1e12 (at the operating point ngspice also
 warns of a singular matrix at an R12 node). The density and power-up benches
 now set rshunt=1e12, which takes 0.7 pA from iin. With it every run of a
 sweep of reltol from 3e-5 to 2e-4 at tt, slow and fast (1.8 uA, the first
-150 us) ran through, and so did sixteen ramps at reltol=1e-4.
+150 us) ran through, and so did sixteen ramps at reltol=1e-4. These runs
+were copies of the density testbench run by hand, on the schematic with the
+120 um DAC core units.
 
 Phase margin of the bias helper loop
 ------------------------------------
@@ -181,7 +184,9 @@ move with the follower current, and 33.6 pF gave 67 to 72 degrees but slower
 power-up and twice the capacitor area. The capacitor now sits behind 156 kohm
 of rsil (eight units of the R12 resistor), which puts a zero near 60 kHz, and
 the follower sinks two units. The margin is 71 to 84 degrees, and the power-up
-settling fell from 74 to about 54 us.
+settling fell from 74 to about 54 us. The first figures come from the bias_loop
+testbench on the schematic of the first cut's bias and copies of it run by
+hand, the last two from the CI run of commit b91bae2 (extracted DAC core).
 
 Noise stretch missed by the DAC core and reference mirror
 ---------------------------------------------------------
@@ -192,7 +197,10 @@ because its noise reaches the DAC twice) and the DAC core 29.4 pA. Lengthening
 the PMOS mirror to 19.5/165 um brought only 44.7 pA and cost both bias loop
 margin and power-up time. The DAC core mirror units are now 12/120 um in place
 of 12/90 um, which gives 43.5 pA at the fast corner on the extracted core and
-moves dac_flatness from 0.09 to 0.13 %.
+moves dac_flatness from 0.09 to 0.13 %. The 45.7 pA and the first
+dac_flatness are from the CI run of commit e3ed083 (schematic), the
+contributions and the 44.7 pA from the noise testbench run by hand on the
+schematic, and the 43.5 pA and 0.13 % from the CI run of commit b91bae2.
 
 Layout of the DAC core
 ----------------------
@@ -212,7 +220,9 @@ in cells/dac_core.spice. Once the benches simulated the DAC core from its
 layout, a change to the schematic alone no longer reached dac_flatness. The
 fault now sits in the bias cell, which is still simulated from its schematic:
 the Vk generator current source XPk drawn with L = 300 um in place of 30 um.
-dac_flatness then reads 0.60 to 3.0 %, against 0.3 %.
+dac_flatness then reads 0.60 to 3.0 %, against 0.3 % (dac testbench at the
+three corners with the patched bias, extracted DAC core, and the fault check
+of the CI run of commit b91bae2).
 
 Power-up settling at ff, 85 C with the passives at wcs (open)
 --------------------------------------------------------------
@@ -234,6 +244,10 @@ at tt with wcs passives, none of it enough:
 - three and four follower sink units: no settling within 200 us
 - the DAC core mirror at L = 90 um: 85.4 us
 
+The 87.9 us is from the ``make crossings`` run of doc/crossings.rst (extracted
+DAC core). The other figures come from copies of those power-up runs, changed
+and run by hand.
+
 The case stays open in signoff/pending.
 
 Operating point of the small-signal testbenches at -20 C
@@ -247,6 +261,8 @@ at the three corners of CI did not move. At ff, -20 C, 1.32 V the operating
 point still fails, with NaN in the bias cell after every fallback. Nodesets
 taken from the end of the power-up run, more gmin and source steps, a larger
 gmin and rshunt=1e10 did not help, so that case stays open in signoff/pending.
+These were copies of the crossing runs of the noise testbench, run by hand
+(extracted DAC core), and the ``make crossings`` run of doc/crossings.rst.
 
 vcm steps with q (open)
 -----------------------
@@ -260,4 +276,7 @@ The mean of those steps wanders by more than the 2 mV band of the
 measurement. The same step reaches iin through OTA1 in operation, where the
 photodiode's 10 pF turns it into about 16 fC at each change of q, returned
 at the next change. Giving the dump follower a gate node of its own is the
-fix still to be made, and the case stays open in signoff/pending.
+fix still to be made, and the case stays open in signoff/pending. The
+118.9 us is from the ``make crossings`` run of doc/crossings.rst, and the steps
+from copies of the power-up runs with q and dump saved, run by hand (extracted
+DAC core).
