@@ -3,8 +3,11 @@
 * at its inverting input for loop-gain runs and carry 0 V otherwise.
 
 * supply and reference
+* The reference sink is bounded below 0 V, as a real one is. An ideal 1 uA
+* drives iref far negative in the solver's first steps, and the operating
+* point then failed at ff, -20 C, 1.32 V; at 0.75 V it is 1 uA within 1e-12.
 Vsup vdd 0 {vdd}
-Iref iref 0 1u
+Bref iref 0 I = 1u*tanh(max(v(iref), 0)/50m)
 Rref iref 0 1G
 
 * bias and DAC, held toward iin (q = 1)
@@ -41,13 +44,16 @@ XCvcm vcm 0 cap_cmim w=52u l=52u
 * Each integrates its output's offset from vcm into a current at its virtual
 * ground. The current is bounded by tanh, because an unbounded servo lets the
 * operating-point solver settle on a false point with the OTA input far off.
+* Rservo sets the DC gain to 1000: it leaves about 2 mV of offset on x1.
+* With 1 Gohm (gain 1e6) the solver found no operating point at ff, -20 C,
+* 1.32 V, nor at 27 C, 1.32 V. Above 1 uHz the servo is the same integrator.
 Gsense1 0 servo1 x1 vcm 1m
 Cservo1 servo1 0 1
-Rservo1 servo1 0 1e9 noisy=0
+Rservo1 servo1 0 1e6 noisy=0
 Bdrive1 0 iin I = 5u * tanh(v(servo1) / 5)
 Gsense2 0 servo2 x2 vcm 1m
 Cservo2 servo2 0 1
-Rservo2 servo2 0 1e9 noisy=0
+Rservo2 servo2 0 1e6 noisy=0
 Bdrive2 0 vg2 I = 5u * tanh(v(servo2) / 5)
 .nodeset v(iin)=0.68 v(x1)=0.68 v(vg2)=0.68 v(x2)=0.68 v(servo1)=2 v(servo2)=-0.5
 

@@ -28,6 +28,12 @@ XRz7 rz6 rz7 vss rsil w=0.5u l=1447u
 XRz8 rz7 zero vss rsil w=0.5u l=1447u
 XC1 zero vss cap_cmim w=75u l=75u
 XC2 zero vss cap_cmim w=75u l=75u
+* 1 pF straight on iref, the pole of the network
+* Behind the 156 kohm alone, iref moved fast while the 16.8 pF stayed behind:
+* at power-up (ff, 85 C, passives wcs) iref swung from 0.1 to 1 V every 10 us
+* for 40 us, and the bias took 87.9 us to settle. With 1 pF the swings die
+* within 36 us and it settles in 71.8 us; 0.5 pF gave 74.2 us, 4 pF 75.2 us.
+XCp iref vss cap_cmim w=26u l=26u
 
 * start-up, released once nbias is up
 XPsu start vss vdd vdd sg13_lv_pmos w=0.5u l=80u
@@ -58,16 +64,28 @@ XNw2 nw nbias vss vss sg13_lv_nmos w=4u l=4u
 XPw pwide pwide vdd vdd sg13_lv_pmos w=60u l=6u
 XPc icentre pwide vdd vdd sg13_lv_pmos w=60u l=6u
 XPg fgate pwide vdd vdd sg13_lv_pmos w=60u l=6u
+XPgd dgate pwide vdd vdd sg13_lv_pmos w=60u l=6u
 
 * vcm, PMOS diode near its zero-TC point
 XNfr fgate fgate vcm vss sg13_lv_nmos w=60u l=10u
 XPz vss vss vcm vcm sg13_lv_pmos w=2u l=19u
 
-* dump follower, replica of XNfr
-XNf1 vdd fgate dump vss sg13_lv_nmos w=60u l=10u
-XNf2 vdd fgate dump vss sg13_lv_nmos w=60u l=10u
-XNf3 vdd fgate dump vss sg13_lv_nmos w=60u l=10u
-XNf4 vdd fgate dump vss sg13_lv_nmos w=60u l=10u
+* dump follower gate, a replica of the vcm branch of its own
+* The follower's gate once sat on fgate with XNfr. Its gate-source charge
+* then moved fgate, and so vcm, by 1.5 to 1.8 mV at each change of q. On a
+* node of its own the step stays off vcm.
+* XNfd is 66 um wide, 1.1 times a follower unit: dump then sits a few mV
+* lower, which sets the charge a run of ones leaves on iin (dac_run_charge).
+* At 60 um it read +0.30 fC at tt and -1.07 fC at fast, at 68 um +0.75 and
+* -0.40 fC; at 66 um +0.65 fC at tt and -0.56 fC at fast.
+XNfd dgate dgate vrep vss sg13_lv_nmos w=66u l=10u
+XPzd vss vss vrep vrep sg13_lv_pmos w=2u l=19u
+
+* dump follower, four units of the XNfr size
+XNf1 vdd dgate dump vss sg13_lv_nmos w=60u l=10u
+XNf2 vdd dgate dump vss sg13_lv_nmos w=60u l=10u
+XNf3 vdd dgate dump vss sg13_lv_nmos w=60u l=10u
+XNf4 vdd dgate dump vss sg13_lv_nmos w=60u l=10u
 
 * dump bleed, halves the follower's swing between states
 XNbl dump nbias vss vss sg13_lv_nmos w=4u l=4u

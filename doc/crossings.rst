@@ -95,115 +95,115 @@ names as the worst. A dash stands for a run that gave no figure.
      - at most 2 at iin=1e-06
      - at most 100 at iin=1e-06
    * - ss_hot_low
-     - 67.5
-     - 78.59
-     - 2.614
+     - 68.83
+     - 78.1
+     - 4.221
      - 0.7355
      - 0.0398
-     - 43.27
-     - 73.25
-     - 97.93
+     - 43.28
+     - 73.36
+     - 97.98
      - 1
      - 2.352e-07
-     - 0.144
-     - 0.7981
-     - 0.3333
-     - 38.17
+     - 0.1845
+     - 0.7843
+     - 0
+     - 38.74
    * - ff_hot_low
-     - 61.84
-     - 77.22
-     - 11.34
-     - 0.6432
-     - 0.1298
+     - 63.6
+     - 76.87
+     - 6.987
+     - 0.6431
+     - 0.1299
      - 43.45
-     - 73.01
-     - 98.8
+     - 73.12
+     - 98.85
      - 1
      - 1.166e-05
-     - 0.1087
-     - 0.4261
+     - 0.2129
+     - 0.4059
      - 0.3333
-     - 39.56
+     - 40.18
    * - ff_cold_high
-     - 78.14
-     - 76.94
-     - 7.961
-     - 0.6385
-     - 0.0841
-     - -
-     - -
-     - -
+     - 49.19
+     - 76.68
+     - 5.784
+     - 0.6384
+     - 0.08412
+     - 41.65
+     - 71.82
+     - 98.1
      - 1
      - 2.925e-07
-     - 0.1994
-     - 0.2883
-     - 0
-     - 48.31
+     - 0.1801
+     - 0.2928
+     - 0.3333
+     - 49.07
    * - tt_rc_bcs
-     - 46.05
+     - 46.97
      - 71.29
-     - 5.994
+     - 9
      - 0.69
-     - 0.05698
+     - 0.05699
      - 42.46
-     - 68.07
-     - 93.59
+     - 68.21
+     - 93.65
      - 1
      - 1.678e-07
-     - 0.4511
-     - 0.4261
+     - 0.6261
+     - 0.4279
      - 0
-     - 43.09
+     - 43.76
    * - tt_rc_wcs
-     - 68.47
-     - 83.51
-     - 5.994
+     - 61.6
+     - 82.89
+     - 9
      - 0.69
-     - 0.05698
+     - 0.05699
      - 42.71
-     - 76.89
+     - 76.98
      - 102.5
      - 1
      - 1.678e-07
-     - 0.4712
-     - 0.4327
-     - 0.3333
-     - 43.1
+     - 0.6708
+     - 0.4682
+     - 0
+     - 43.75
    * - slow_rc_bcs
-     - 119 (miss)
-     - 71.09
-     - 0.7057
+     - 42.73
+     - 71.11
+     - 1.059
      - 0.7177
      - 0.02005
      - 41.62
-     - 67.9
-     - 92.55
+     - 68.05
+     - 92.62
      - 1
      - 1.662e-08
-     - 0.0935
-     - 0.9223
-     - 0
-     - 37.6
+     - 0.1034
+     - 0.9231
+     - 0.3333
+     - 38.14
    * - fast_rc_wcs
-     - 87.92 (miss)
-     - 82.82
-     - 16.39
-     - 0.6513
-     - 0.1298
+     - 71.78
+     - 82.48
+     - 11.8
+     - 0.6512
+     - 0.1299
      - 43.72
-     - 77.7
+     - 77.78
      - 103.9
      - 1
      - 9.373e-06
-     - 0.7785
-     - 0.3279
-     - 0.3333
-     - 49.07
+     - 0.5626
+     - 0.3021
+     - 0.6667
+     - 49.85
 
 How the figures were made
 -------------------------
 
-The figures come from ``make crossings``, run on 2026-12-25 at commit 7e1caa1
+The figures come from ``make crossings``, run on 2026-12-25 at commit 585e97d
 with uncommitted changes. It ran one ``signoff sim`` for each testbench at each
 crossing, so that a run that fails leaves the figures of the others in their
 own ``values.csv``. BENCH and CORNER stand for the testbench and the crossing:
@@ -231,15 +231,4 @@ so at the crossings these figures are for comparison.
 Misses and runs with no figure
 ------------------------------
 
-- slow_rc_bcs, powerup testbench: powerup.settle_us is 119 us, against at most
-  80 us (row powerup_settle, missed).
-- fast_rc_wcs, powerup testbench: powerup.settle_us is 87.92 us, against at
-  most 80 us (row powerup_settle, missed).
-- ff_cold_high, noise testbench: no figure for rows noise and noise_stretch.
-  The log says: ngspice: Error: Transient op failed, timestep too small, Error:
-  The operating point could not be simulated successfully. and 3 more; see
-  build/crossings/noise/ff_cold_high/spec/noise/ff_cold_high/run.log
-- ff_cold_high, stability testbench: no figure for rows pm_int1 and pm_int2.
-  The log says: ngspice: Error: Transient op failed, timestep too small, Error:
-  The operating point could not be simulated successfully. and 3 more; see
-  build/crossings/stability/ff_cold_high/spec/stability/ff_cold_high/run.log
+Every run gave its figures, and signoff sim reports no row missed.

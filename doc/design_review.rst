@@ -149,9 +149,13 @@ added cases V1 to V4.
        74.2 us at the fast corner, so a crossing could pass 80 us.
      - minor
      - The V3 fix brought the power-up settling to 53.6 to 54.3 us at the
-       three corners (CI run of commit b91bae2). At ff, 85 C, 1.32 V with the passives at wcs it still takes
-       87.9 us (the make crossings run of the crossing table), and that case
-       is open.
+       three corners (CI run of commit b91bae2), but at ff, 85 C, 1.32 V with
+       the passives at wcs it took 87.9 us, because iref, with no capacitance
+       of its own behind the zero resistor, went through a relaxation cycle.
+       1 pF straight on iref ends it: 71.8 us there, the worst of the
+       crossings (the make crossings run of the crossing table). At ss, -20 C,
+       1.08 V with the passives at bcs, vcm stepped with q through the dump
+       follower's gate (118.9 us); the follower now has a gate node of its
+       own (42.7 us).
      - powerup_settle at every corner in CI; the powerup testbench at the
-       crossings (make crossings); listed open as
-       ``crossing-powerup-fast_rc_wcs``.
+       crossings (make crossings).

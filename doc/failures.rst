@@ -224,18 +224,15 @@ dac_flatness then reads 0.60 to 3.0 %, against 0.3 % (dac testbench at the
 three corners with the patched bias, extracted DAC core, and the fault check
 of the CI run of commit b91bae2).
 
-Power-up settling at ff, 85 C with the passives at wcs (open)
---------------------------------------------------------------
+Power-up settling at ff, 85 C with the passives at wcs
+------------------------------------------------------
 
-At this crossing the bias takes 87.9 us to settle after vdd reaches 1.08 V,
+At this crossing the bias took 87.9 us to settle after vdd reaches 1.08 V,
 over the 80 us for which rst_n is held low (powerup testbench, slowest node
 iref_dac). The time grows with both passives, 46 us at tt with rsil and
 cap_cmim at bcs against 68 us at wcs (63 us with rsil alone at wcs, 58 us
-with cap_cmim alone). The start-up lets pgate go once nbias is up, and iref
-then charges the 16.8 pF at only a few hundred nA while the follower is still
-off. The zero resistor in series with the capacitor also leaves a slow tail,
-about 8 us, as a pole-zero doublet would. What was tried at this crossing and
-at tt with wcs passives, none of it enough:
+with cap_cmim alone). What was tried first at this crossing and at tt with
+wcs passives, none of it enough:
 
 - a wider pgate pull-down (XPsl 2/1, 4/1 and 8/0.5 um): 83 to 84 us, or no
   settling within 200 us
@@ -244,11 +241,24 @@ at tt with wcs passives, none of it enough:
 - three and four follower sink units: no settling within 200 us
 - the DAC core mirror at L = 90 um: 85.4 us
 
-The 87.9 us is from the ``make crossings`` run of doc/crossings.rst (extracted
-DAC core). The other figures come from copies of those power-up runs, changed
-and run by hand.
+Cause: with pgate, iref, the capacitor node and the start-up node saved, the
+run showed a relaxation cycle of about 10 us for the first 40 us. Behind the
+156 kohm of the compensation zero, iref itself carried almost no capacitance.
+While pgate was slewed down by the two follower sink units (about 2 uA into
+some 45 pF of mirror gates), iref sat low; once the mirror current passed the
+reference, iref shot up to about 1 V in under a microsecond, the follower
+pulled pgate up hard, and iref fell back to 0.1 V, while the 16.8 pF gained
+little charge in each cycle.
 
-The case stays open in signoff/pending.
+Fix: 1 pF of cap_cmim straight on iref, the pole capacitor of the usual
+resistor and two-capacitor network. The swings die out within 36 us, and the
+bias settles in 71.8 us at this crossing, with pm_bias unchanged (71.1 deg at
+the fast corner, 82.5 deg here). 0.5, 1.5, 2 and 4 pF gave 74.2, 71.7, 72.1
+and 75.2 us. These figures are from copies of the crossing runs of the
+powerup and bias_loop testbenches with the changed bias cell (extracted DAC
+core), and the 71.8 us again from the ``make crossings`` run of
+doc/crossings.rst; the 87.9 us is from the run that the previous version of
+that table names.
 
 Operating point of the small-signal testbenches at -20 C
 --------------------------------------------------------
@@ -258,25 +268,74 @@ testbenches found no DC operating point, and the transient fallback settled
 with both servos at their limits (x1 at +402 mV, DAC at -5 uA), so they gave
 no figure. rshunt=1e12 in the shared testbench part fixes it, and the figures
 at the three corners of CI did not move. At ff, -20 C, 1.32 V the operating
-point still fails, with NaN in the bias cell after every fallback. Nodesets
+point still failed, with NaN in the bias cell after every fallback. Nodesets
 taken from the end of the power-up run, more gmin and source steps, a larger
-gmin and rshunt=1e10 did not help, so that case stays open in signoff/pending.
-These were copies of the crossing runs of the noise testbench, run by hand
-(extracted DAC core), and the ``make crossings`` run of doc/crossings.rst.
+gmin and rshunt=1e10 did not help.
 
-vcm steps with q (open)
------------------------
+What was found: the bias cell alone solves there, and so does the testbench
+without the comparator, though on a false point; the same testbench failed at
+ff, 27 C, 1.32 V and at ff, -20 C, 1.2 V as well, and solved at ff, -20 C,
+1.26 V. Two things made the solver's first steps hard. The servos had a DC
+gain of 1e6 (1 mS into 1 Gohm) ahead of their tanh bound, so a first guess a
+millivolt off drove the bound into saturation, where the solver sees no
+slope; and the ideal 1 uA reference sink drove iref far below ground, where
+the log named iref as the node in trouble. Fixes, in the shared testbench
+part: 1 Mohm in the servos (a DC gain of 1000, which leaves 2.1 mV on x1 and
+the same integrator above 1 uHz), and a reference sink bounded at 0 V
+(1 uA times tanh(v(iref)/50 mV), 1 uA within 1e-12 at 0.75 V). The servo
+change alone let the testbench solve at ff, -20 C, 1.32 V at first, but the
+1 pF on iref and the dump follower's replica (below) broke it there again.
+On a grid of tt, ss and ff at -20, 27 and 85 C and 1.08, 1.2 and 1.32 V
+(passives typical), the testbench solved at 26 of the 27 points with the
+servo change and an ideal sink (all but ff, -20 C, 1.32 V), at 20 with the
+bounded sink and the old servo, and at all 27 with both changes, where the
+noise figure agrees with that of the servo change alone within 1.1e-7 of
+its value at each of the 26 points.
+These were copies of the crossing run of the noise testbench at ff, -20 C,
+1.32 V, changed and run by hand at each point (extracted DAC core).
+
+vcm steps with q
+----------------
 
 At ss, -20 C, 1.08 V with the passives at bcs the power-up testbench reported
 118.9 us, although iref, iref_dac and nbias had settled by about 42 us. The
-slowest node was vcm. During reset q keeps toggling, and each change moves
+slowest node was vcm. During reset q keeps toggling, and each change moved
 dump by about 10 mV and vcm by 1.5 to 1.8 mV (at tt, slow and fast too),
-because the dump follower and the vcm generator share the gate node fgate.
-The mean of those steps wanders by more than the 2 mV band of the
+because the dump follower and the vcm generator shared the gate node fgate.
+The mean of those steps wandered by more than the 2 mV band of the
 measurement. The same step reaches iin through OTA1 in operation, where the
-photodiode's 10 pF turns it into about 16 fC at each change of q, returned
-at the next change. Giving the dump follower a gate node of its own is the
-fix still to be made, and the case stays open in signoff/pending. The
-118.9 us is from the ``make crossings`` run of doc/crossings.rst, and the steps
-from copies of the power-up runs with q and dump saved, run by hand (extracted
-DAC core).
+photodiode's 10 pF turned it into about 16 fC at each change of q, returned
+at the next change. The 118.9 us is from the ``make crossings`` run that the
+previous version of doc/crossings.rst names, and the steps from copies of the
+power-up runs with q and dump saved, run by hand (extracted DAC core).
+
+Fix: the dump follower has a gate node of its own, dgate, from a second copy
+of the 0.5 uA branch and the vcm diode pair (XPgd, XNfd, XPzd). Over the last
+50 us of the power-up run at this crossing vcm now moves 0.30 mV peak to
+peak, against 3.5 mV before, with no change above 0.07 mV between saved
+points (0.12 mV at ff, 85 C, 1.32 V, passives wcs; about 1 fC into the
+photodiode's 10 pF), and the bias settles in 42.7 us. The branch adds
+0.5 uA. The 3.5 mV is from a copy of the crossing run of the powerup
+testbench with the old bias cell, the rest from the ``make crossings`` run of
+doc/crossings.rst (extracted DAC core).
+
+Charge of a run of ones after the dump follower got its own gate
+-----------------------------------------------------------------
+
+With the dump follower's gate on a node of its own (above), dac_run_charge
+read 1.07 fC at the fast corner and 1.05 fC at ff, 85 C, 1.32 V with the
+passives at wcs, over its 1 fC (0.79 fC before). The charge follows the
+voltage of dump while DAC1 is dumped: at the rising edge of q, DAC1's output
+node steps from dump to iin, and its capacitance trades that step with iin,
+while at the falling edge the step is taken from the follower. dump sat
+3.3 mV above vcm there at fast and 5.1 mV below at tt (dac testbench, printed
+by hand for each state), so no one offset nulls the charge at every corner.
+Three follower units in place of four gave 0.10 fC at fast but 0.94 fC at tt;
+five gave 1.92 fC at fast. The replica XNfd sets the offset without moving
+the follower's swing: 60, 68 and 74 um gave +0.30, +0.75 and +1.06 fC at tt
+and -1.07, -0.40 and +0.07 fC at fast. At 66 um the worst is 0.67 fC (tt with
+the passives at wcs) and -0.56 fC at fast. The first cut of vcm, which shared
+the gate, cancelled part of this charge through the vcm step, which cost 16 fC
+at the photodiode in operation. These figures are from copies of the
+dac_charge and dac testbenches with the changed bias cell, at tt, slow, fast
+and the crossings (extracted DAC core).

@@ -102,17 +102,15 @@ cost both bias loop margin and power-up time.
 
 Each block's shortest testbench was also run at seven crossings of the
 specification's ranges (`make crossings`, outside CI; doc/crossings.rst has the
-table and the run, which was made on the working tree that became commit
-633822e). Every row is met there except three cases, which stand in
-`signoff/pending`:
-
-- at ff, 85 C, 1.32 V with rsil and cap_cmim at wcs, the bias takes 87.9 us to
-  settle, over the 80 us for which rst_n is held low;
-- at ss, -20 C, 1.08 V with the passives at bcs, powerup_settle reads 118.9 us
-  because vcm steps by about 1.7 mV with q (1.5 to 1.8 mV at every corner),
-  through the gate node that the dump follower shares with the vcm generator;
-- at ff, -20 C, 1.32 V the noise and stability testbenches find no DC operating
-  point, so they give no figure there.
+table and the run, which was made on the working tree that became the commit
+after 585e97d). Every row is met there. The tightest are powerup_settle,
+71.8 us at ff, 85 C, 1.32 V with rsil and cap_cmim at wcs, and
+dac_input_charge, 0.92 fC at ss, -20 C, 1.08 V with the passives at bcs. An
+earlier run had three cases open, each mended since (see doc/failures.rst):
+the bias took 87.9 us to settle at the first of those crossings, vcm stepped
+with q through the gate node that the dump follower shared with the vcm
+generator, and the noise and stability testbenches found no DC operating
+point at ff, -20 C, 1.32 V.
 
 ### Run time
 
