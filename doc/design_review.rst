@@ -108,7 +108,10 @@ added cases V1 to V4.
        bit pairs, with 3 mV and 150 mV comparator inputs, at every corner.
        In the CI run of commit b91bae2 (schematic, with the DAC core from its
        extraction), a run of ones adds at most 0.79 fC (fast), not 4 fC:
-       the switch turns on and off about equally late after the clock. The
+       the switch turns on and off about equally late after the clock. With
+       the dump follower on a gate node of its own, the charge follows dump's
+       offset from vcm, and the replica that sets it is sized so that the
+       worst is 0.65 fC (tt) in the CI run of commit 6092202. The
        model must take these charges, and q is to be retimed if SNDR then
        fails.
      - rows dac_run_charge and dac_input_charge (at most 1 fC each); the

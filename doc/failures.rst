@@ -78,7 +78,8 @@ Offset of the dump follower
 
 With the follower drains at vdd and the replica drain lower, DIBL put dump up to
 31 mV above vcm at ff, 85 C, 1.32 V. A 1 uA bleed and the unit count bring it to
-16.4 mV or less.
+16.4 mV or less. The follower's replica now has a branch of its own, and its
+width sets the offset for the charge of a run of ones (below).
 
 Width dependence of the PMOS model
 ----------------------------------

@@ -27,7 +27,7 @@ and uses only sg13_lv MOS, cap_cmim and rsil.
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
-b91bae2 with an empty HOME, on 2026-12-25, which ran `signoff run` on both
+6092202 with an empty HOME, on 2026-12-25, which ran `signoff run` on both
 configurations. `signoff/dac_core.toml` ended SIGNOFF PASS and
 `signoff/verapulse.toml` SIGNOFF OPEN. The DAC core is drawn, and every
 testbench that holds it simulates its extraction (Magic, capacitance only).
@@ -44,19 +44,19 @@ otherwise.
 | dac_flatness: DAC current over VG +-150 mV at 1.08 V | <= 0.3 % | 0.130 % | fast | dac | extracted DAC core, schematic bias and switches | met |
 | noise: input-referred, 10 Hz to 1 kHz | <= 60 pA | 43.5 pA | fast | noise | schematic, extracted DAC core | met |
 | noise_stretch | <= 45 pA | 43.5 pA | fast | noise | schematic, extracted DAC core | met (stretch) |
-| pm_int1: first integrator phase margin | >= 60 deg | 68.6 deg | fast | stability | schematic, extracted DAC core | met |
+| pm_int1: first integrator phase margin | >= 60 deg | 68.7 deg | fast | stability | schematic, extracted DAC core | met |
 | pm_int2: second integrator phase margin | >= 60 deg | 94.6 deg | fast | stability | schematic, extracted DAC core | met |
-| power: total at 1 uA, tt | <= 100 uW | 43.1 uW | tt | density | schematic, extracted DAC core | met |
+| power: total at 1 uA, tt | <= 100 uW | 43.7 uW | tt | density | schematic, extracted DAC core | met |
 | sndr, sndr_stretch, model_agreement | >= 76 dB, >= 82 dB, <= 1.5 %FS | none | | | | open: the model is not built |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, >= 0 ns, >= 0 ns | none | | | | open: dsm_ctrl is not written |
 | pm_bias (own row): phase margin of the bias cell's gate-helper loop | >= 60 deg | 71.1 deg | fast | bias_loop | schematic, extracted DAC core | met |
-| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 54.3 us | fast | powerup | schematic, extracted DAC core | met at the three corners, missed at two crossings (below) |
+| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 55.1 us | slow | powerup | schematic, extracted DAC core | met; 71.8 us at the worst crossing (below) |
 | polarity_above (own row): q at x2 = vcm + 5 mV | >= 0.9 vdd | 1.00 vdd | fast | polarity | schematic | met |
 | polarity_below (own row): q at x2 = vcm - 5 mV | <= 0.1 vdd | 9.4e-6 vdd | fast | polarity | schematic | met |
-| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 16.4 mV | fast | dac | extracted DAC core, schematic bias and switches | met |
+| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 11.8 mV | fast | dac | extracted DAC core, schematic bias and switches | met |
 | vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | dac | schematic | met |
-| dac_run_charge (own row): DAC1 charge added by each run of ones | <= 1 fC | 0.79 fC | fast | dac_charge | schematic, extracted DAC core | met |
-| dac_input_charge (own row): change of DAC1's edge charge between 3 mV and 150 mV comparator inputs | <= 1 fC | 0.92 fC | slow | dac_charge | schematic, extracted DAC core | met |
+| dac_run_charge (own row): DAC1 charge added by each run of ones | <= 1 fC | 0.65 fC | tt | dac_charge | schematic, extracted DAC core | met |
+| dac_input_charge (own row): change of DAC1's edge charge between 3 mV and 150 mV comparator inputs | <= 1 fC | 0.94 fC | slow | dac_charge | schematic, extracted DAC core | met |
 | DAC core DRC (kit KLayout deck) and LVS | 0 errors, match | 0 errors, 15 devices and 5 ports match | | signoff/dac_core.toml | extracted | met |
 | dac_core_flatness (own row): DAC1 and DAC2 currents over a 0.44 to 0.87 V drain, ideal references, 1.08 V | <= 0.3 % | 0.22 % | fast | dac_core | extracted | met |
 | latchup_tie_distance (own row): N+ active farther than 20 um from a substrate tie (LU.b) | 0 | 0 (worst distance 6.35 um) | | rules | drawn layout | met |
@@ -102,8 +102,8 @@ cost both bias loop margin and power-up time.
 
 Each block's shortest testbench was also run at seven crossings of the
 specification's ranges (`make crossings`, outside CI; doc/crossings.rst has the
-table and the run, which was made on the working tree that became the commit
-after 585e97d). Every row is met there. The tightest are powerup_settle,
+table and the run, which was made on the working tree that became commit
+6092202). Every row is met there. The tightest are powerup_settle,
 71.8 us at ff, 85 C, 1.32 V with rsil and cap_cmim at wcs, and
 dac_input_charge, 0.92 fC at ss, -20 C, 1.08 V with the passives at bcs. An
 earlier run had three cases open, each mended since (see doc/failures.rst):
@@ -114,8 +114,8 @@ point at ff, -20 C, 1.32 V.
 
 ### Run time
 
-`make typical` takes 2 min 0 s on an idle core of this machine (commit
-b91bae2). The CI run above took 9 min 37 s on the 8 cores of this machine.
+`make typical` takes 2 min 1 s on an idle core of this machine (commit
+6092202). The CI run above took 10 min 58 s on the 8 cores of this machine.
 
 In the density testbench at halved tolerances (reltol=5e-5, trtol=3.5), run
 outside CI on the working tree that became commit 633822e, the counts of ones
