@@ -26,6 +26,13 @@ def run(out, config=CASE / "config.toml"):
     return status, doc.read_text() if doc.exists() else None
 
 
+def assert_refused(out):
+    """The table script must exit 2 and write no page."""
+    status, doc = run(out)
+    assert status == 2
+    assert doc is None
+
+
 def body(doc):
     """{crossing: cells} of the results table."""
     lines = doc[doc.index("Results"):].splitlines()
@@ -163,9 +170,7 @@ def test_verdict_is_signoffs(out):
 ])
 def test_unreadable_row_line_fails(out, old, new):
     rewrite(out / "noise" / "ss_hot_low.log", old, new)
-    status, doc = run(out)
-    assert status == 2
-    assert doc is None
+    assert_refused(out)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -181,9 +186,7 @@ def test_unreadable_row_line_fails(out, old, new):
 ])
 def test_table_that_disagrees_with_the_log_fails(out, old, new):
     rewrite(out / "noise" / "ss_hot_low" / "spec" / "table.md", old, new)
-    status, doc = run(out)
-    assert status == 2
-    assert doc is None
+    assert_refused(out)
 
 
 def test_table_in_another_order_fails(out):
@@ -201,9 +204,7 @@ def test_spread_that_disagrees_fails(out):
 @pytest.mark.parametrize("missing", ["powerup/ss_hot_low/spec/table.md", "dac/ff_cold_high.log", "dac/ss_hot_low/spec/table.md"])
 def test_missing_file_fails(out, missing):
     (out / missing).unlink()
-    status, doc = run(out)
-    assert status == 2
-    assert doc is None
+    assert_refused(out)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -217,9 +218,7 @@ def test_missing_file_fails(out, missing):
 ])
 def test_garbled_table_fails(out, old, new):
     rewrite(out / "powerup" / "ss_hot_low" / "spec" / "table.md", old, new)
-    status, doc = run(out)
-    assert status == 2
-    assert doc is None
+    assert_refused(out)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -232,9 +231,7 @@ def test_garbled_table_fails(out, old, new):
 ])
 def test_garbled_log_fails(out, old, new):
     rewrite(out / "noise" / "ss_hot_low.log", old, new)
-    status, doc = run(out)
-    assert status == 2
-    assert doc is None
+    assert_refused(out)
 
 
 def test_log_without_rows_of_a_run_that_passed_fails(out):
