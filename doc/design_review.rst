@@ -51,8 +51,12 @@ added cases V1 to V4.
      - serious
      - The small-signal testbenches carry a noiseless DC servo on each
        integrator and print no figure unless x1 and x2 sit within 0.1 V of vcm
-       with DAC1 at 2 uA within 0.1 uA.
-     - noise and stability testbenches at every corner.
+       with DAC1 at 2 uA within 0.1 uA. The servo's DC gain is 1000 and the
+       reference sink is bounded at 0 V, without which the operating point
+       failed at ff, -20 C, 1.32 V (see the design failures).
+     - noise and stability testbenches at every corner in CI and at the
+       crossings (make crossings), where they now give a figure at all seven
+       (schematic, extracted DAC core).
    * - R5
      - At K = 1.5 the low crossing (rsil and cap_cmim at bcs, -20 C) gives
        K = 0.99, x2 swings to +-1.5 V and the clipped tone reaches only 74.8 dB.
@@ -111,7 +115,8 @@ added cases V1 to V4.
        the switch turns on and off about equally late after the clock. With
        the dump follower on a gate node of its own, the charge follows dump's
        offset from vcm, and the replica that sets it is sized so that the
-       worst is 0.65 fC (tt) in the CI run of commit 6092202. The
+       worst is 0.65 fC (tt) in the CI run of commit 6092202 (schematic,
+       extracted DAC core). The
        model must take these charges, and q is to be retimed if SNDR then
        fails.
      - rows dac_run_charge and dac_input_charge (at most 1 fC each); the
@@ -144,7 +149,9 @@ added cases V1 to V4.
        the first cut's bias, schematic).
      - serious
      - 156 kohm of rsil in series with the 16.8 pF on iref (a zero near
-       60 kHz) and two follower sink units in place of one.
+       60 kHz) and two follower sink units in place of one; later 1 pF
+       straight on iref (V4), which leaves pm_bias at 71.1 degrees at fast in
+       the CI run of commit 6092202.
      - bias_loop testbench, row pm_bias (60 degrees or more) at every corner;
        71.1 degrees at fast in the CI run of commit b91bae2.
    * - V4
@@ -156,7 +163,8 @@ added cases V1 to V4.
        the passives at wcs it took 87.9 us, because iref, with no capacitance
        of its own behind the zero resistor, went through a relaxation cycle.
        1 pF straight on iref ends it: 71.8 us there, the worst of the
-       crossings (the make crossings run of the crossing table). At ss, -20 C,
+       crossings (the make crossings run of the crossing table; schematic,
+       extracted DAC core). At ss, -20 C,
        1.08 V with the passives at bcs, vcm stepped with q through the dump
        follower's gate (118.9 us); the follower now has a gate node of its
        own (42.7 us).

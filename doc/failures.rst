@@ -340,3 +340,7 @@ the gate, cancelled part of this charge through the vcm step, which cost 16 fC
 at the photodiode in operation. These figures are from copies of the
 dac_charge and dac testbenches with the changed bias cell, at tt, slow, fast
 and the crossings (extracted DAC core).
+
+The deeper cure, giving the replica the drain voltage that the followers see
+so that dump tracks vcm at every corner, is not made; the replica width only
+balances the charge between tt and fast.

@@ -103,9 +103,9 @@ cost both bias loop margin and power-up time.
 Each block's shortest testbench was also run at seven crossings of the
 specification's ranges (`make crossings`, outside CI; doc/crossings.rst has the
 table and the run, which was made on the working tree that became commit
-6092202). Every row is met there. The tightest are powerup_settle,
-71.8 us at ff, 85 C, 1.32 V with rsil and cap_cmim at wcs, and
-dac_input_charge, 0.92 fC at ss, -20 C, 1.08 V with the passives at bcs. An
+6092202; schematic, with the DAC core extracted). Every row is met there.
+The tightest are powerup_settle, 71.8 us at ff, 85 C, 1.32 V with rsil and
+cap_cmim at wcs, and dac_input_charge, 0.92 fC at ss, -20 C, 1.08 V with the passives at bcs. An
 earlier run had three cases open, each mended since (see doc/failures.rst):
 the bias took 87.9 us to settle at the first of those crossings, vcm stepped
 with q through the gate node that the dump follower shared with the vcm
