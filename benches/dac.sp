@@ -62,6 +62,9 @@ dc Vsweep -0.15 0.15 0.005
 let idac = i(Vsweep)
 let flatness_pct = 100*(vecmax(idac) - vecmin(idac))/idac[30]
 print flatness_pct
+set wr_singlescale
+set wr_vecnames
+wrdata dac_sweep.txt i(Vsweep)
 .endc
 
 .end

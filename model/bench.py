@@ -1,0 +1,135 @@
+"""Model testbenches at signoff's corner: SNDR, and bit density against the transistors."""
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from measure import density, sndr
+from measure.waveform import BadWaveform, read_table
+from model import noise, params, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+DENSITY_DECK = ROOT / "benches" / "density.sp"
+
+# the specification's tone
+TONE_DC_A = 1e-6
+TONE_PEAK_A = 0.9e-6
+TONE_HZ = 101.5625
+TONE_CLOCKS = 65536
+TONE_SETTLING = 1024
+BAND_HZ = (10, 1000)
+NOISE_SEED = 1
+
+AGREEMENT_INPUTS_A = (0.2e-6, 1.0e-6, 1.8e-6)
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number such as 15u, 1.5meg or 2e-6."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BadWaveform(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1)
+
+
+def deck_value(deck, name):
+    """A plain number that the deck sets with .param NAME=VALUE."""
+    values = re.findall(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", Path(deck).read_text(), re.M | re.I)
+    if len(values) != 1:
+        raise BadWaveform(f"{Path(deck).name} sets {name} {len(values)} times, not once")
+    return spice_number(values[0])
+
+
+def corner_parameters(folder, header, netlist, vdd):
+    """Block parameters at this corner, written to folder/model.params and printed."""
+    found = params.block_parameters(folder / "blocks", header, netlist, vdd)
+    params.write_params(folder / "model.params", found)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return folder / "model.params", found
+
+
+def tone(folder, header, netlist, vdd):
+    parameter_file, found = corner_parameters(folder, header, netlist, vdd)
+    clocks = TONE_SETTLING + TONE_CLOCKS
+    noise_file = folder / "noise.txt"
+    noise.write_sequence(noise_file, found["noise_white_a2_per_hz"], found["noise_flicker_a2"], clocks, found["period_s"], NOISE_SEED)
+    binary = simulate.compile_model(folder / "verilator")
+    bits, ranges = simulate.run_detailed(
+        binary, parameter_file, noise_file, folder / "bits.txt",
+        iin_dc_a=TONE_DC_A, iin_peak_a=TONE_PEAK_A, iin_hz=TONE_HZ, clocks=clocks,
+        clock_delay_s=found["period_s"] / 2, release_s=found["period_s"],
+    )
+    for name, value in ranges.items():
+        print(f"{name} = {value:.6g}")
+    samples = [2 * bit - 1 for bit in bits[TONE_SETTLING:]]
+    for name, value in sndr.figures(samples, 1 / found["period_s"], TONE_HZ, BAND_HZ).items():
+        print(f"{name} = {value:.6g}")
+
+
+def transistor_density(folder, header, netlist, vdd, iin):
+    """Counted density of the whole circuit at one input, from the density testbench."""
+    place, _ = params.run(DENSITY_DECK, folder, header, netlist, {"iin": iin}, name=f"density_{iin * 1e6:.1f}ua")
+    table = read_table(place / "bits.txt", ["v(rst_n)", "v(clk)", "v(q)"])
+    counted = density.bits(table["time"], table["v(rst_n)"], table["v(clk)"], table["v(q)"], vdd)
+    return sum(counted) / len(counted)
+
+
+def model_density(binary, parameter_file, found, folder, iin, clock_delay, release):
+    """Counted density of the model at one input, noiseless, over the density testbench's window."""
+    clocks = density.SETTLING_CLOCKS + density.COUNTED_CLOCKS
+    noise_file = folder / f"quiet_{iin * 1e6:.1f}ua.txt"
+    noise_file.write_text("0 0 0\n" * clocks)
+    bits = simulate.run_model(
+        binary, parameter_file, noise_file, folder / f"bits_{iin * 1e6:.1f}ua.txt",
+        iin_dc_a=iin, iin_peak_a=0.0, iin_hz=0.0, clocks=clocks,
+        clock_delay_s=clock_delay, release_s=release,
+    )
+    counted = bits[density.SETTLING_CLOCKS:clocks]
+    return sum(counted) / len(counted)
+
+
+def agreement(folder, header, netlist, vdd):
+    clock_delay = deck_value(DENSITY_DECK, "tclock")
+    release = deck_value(DENSITY_DECK, "trelease")
+
+    # transistors, one run per input, side by side
+    with ThreadPoolExecutor(max_workers=len(AGREEMENT_INPUTS_A)) as pool:
+        runs = [pool.submit(transistor_density, folder / "transistors", header, netlist, vdd, iin) for iin in AGREEMENT_INPUTS_A]
+        parameter_file, found = corner_parameters(folder, header, netlist, vdd)
+        circuit = [run.result() for run in runs]
+
+    binary = simulate.compile_model(folder / "verilator")
+    worst = 0.0
+    for iin, measured in zip(AGREEMENT_INPUTS_A, circuit):
+        modelled = model_density(binary, parameter_file, found, folder, iin, clock_delay, release)
+        difference = 100 * abs(modelled - measured)
+        worst = max(worst, difference)
+        label = f"{iin * 1e6:.1f}ua"
+        print(f"transistor_density_{label} = {measured:.6f}")
+        print(f"model_density_{label} = {modelled:.6f}")
+        print(f"difference_{label}_pct = {difference:.4f}")
+    print(f"agree_pct = {worst:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", choices=["sndr", "agreement"])
+    args = parser.parse_args(argv)
+    try:
+        folder, header, netlist, vdd = params.environment()
+        if args.run == "sndr":
+            tone(folder, header, netlist, vdd)
+        else:
+            agreement(folder, header, netlist, vdd)
+    except (params.SimulationError, simulate.ModelError, BadWaveform, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
