@@ -182,12 +182,9 @@ def coupling(folder, header, netlist):
 def integrators(folder, header, netlist, r12):
     """C1 and G1 from the photocurrent to x1, C2 and G2 from x1 to x2, and both OTAs' gains in place."""
     place, _ = run(DECKS / "integrators.sp", folder, header, netlist)
-    names = ["x1_re", "x1_im", "x2_re", "x2_im", "iin_re", "iin_im", "vg2_re", "vg2_im"]
-    table = read_table(place / "integrators.txt", names, scale="frequency")
-    x1 = np.array(table["x1_re"]) + 1j * np.array(table["x1_im"])
-    x2 = np.array(table["x2_re"]) + 1j * np.array(table["x2_im"])
-    iin = np.array(table["iin_re"]) + 1j * np.array(table["iin_im"])
-    vg2 = np.array(table["vg2_re"]) + 1j * np.array(table["vg2_im"])
+    nodes = ["x1", "x2", "iin", "vg2", "vcm"]
+    table = read_table(place / "integrators.txt", [f"{node}_{part}" for node in nodes for part in ("re", "im")], scale="frequency")
+    x1, x2, iin, vg2, vcm = (np.array(table[f"{node}_re"]) + 1j * np.array(table[f"{node}_im"]) for node in nodes)
     g1, c1, d1 = fit_admittance(table["frequency"], -1 / x1)
     a0, a1, a2 = fit_admittance(table["frequency"], -x1 / x2)
     if c1 <= 0 or a1 <= 0:
@@ -199,8 +196,8 @@ def integrators(folder, header, netlist, r12):
         "g2_s": a0 / r12,
         "pole1_hz": c1 / (2 * math.pi * d1) if d1 > 0 else math.inf,
         "pole2_hz": a1 / (2 * math.pi * a2) if a2 > 0 else math.inf,
-        "ota1_gain_db": 20 * math.log10(abs(x1[0] / iin[0])),
-        "ota2_gain_db": 20 * math.log10(abs(x2[0] / vg2[0])),
+        "ota1_gain_db": 20 * math.log10(abs(x1[0] / (iin[0] - vcm[0]))),
+        "ota2_gain_db": 20 * math.log10(abs(x2[0] / (vg2[0] - vcm[0]))),
     }
 
 

@@ -20,9 +20,11 @@ if abs(x1_mv) < 100 & abs(x2_mv) < 100 & abs(dac_ua - 2) < 0.1
   let iin_im = imag(v(iin))
   let vg2_re = real(v(vg2))
   let vg2_im = imag(v(vg2))
+  let vcm_re = real(v(vcm))
+  let vcm_im = imag(v(vcm))
   set wr_singlescale
   set wr_vecnames
-  wrdata integrators.txt x1_re x1_im x2_re x2_im iin_re iin_im vg2_re vg2_im
+  wrdata integrators.txt x1_re x1_im x2_re x2_im iin_re iin_im vg2_re vg2_im vcm_re vcm_im
 else
   echo "operating point not balanced: no transfer"
 end
