@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending typical clean layout crossings
+.PHONY: all test pytest signoff pending typical clean layout crossings linearity
 
 all: test
 
@@ -38,7 +38,7 @@ layout:
 # ranges, outside CI. Every testbench runs at every crossing in a signoff sim
 # of its own, because signoff leaves a row out of values.csv when any of its
 # runs fails. The density runs are queued first because they are the long ones.
-CROSSING_BENCHES := powerup bias_loop dac noise stability polarity dac_charge density
+CROSSING_BENCHES := powerup bias_loop dac noise stability polarity dac_charge model density
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high tt_rc_bcs tt_rc_wcs slow_rc_bcs fast_rc_wcs
 CROSSING_JOBS ?= 3
 
@@ -57,6 +57,16 @@ crossings: layout
 	  grep "^row " $$log | sed "s/^/$$0 $$1: /"; \
 	  true'
 	$(PYTHON) crossings/table.py build/crossings $(CROSSING_BENCHES)
+
+# model linearity at tt, slow and fast and its record in doc/, outside CI
+LINEARITY_CORNERS := tt slow fast
+
+linearity: layout
+	@rm -rf build/linearity
+	@for corner in $(LINEARITY_CORNERS); do \
+	  $(SIGNOFF) sim model/linearity.toml linearity --corner $$corner --samples 0 -j 1 --out build/linearity/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.linearity_record
 
 clean:
 	rm -rf build

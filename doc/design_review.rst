@@ -63,7 +63,11 @@ added cases V1 to V4.
      - serious
      - K = 2.0 (R12 = 156 kohm), C2 = 40 pF, and a 0.5 uA centring current into
        vg2. The model is to clip x2 at OTA2's real output limit.
-     - model testbench (row sndr), not built yet; listed open.
+     - model testbench (row sndr) at every corner: the model clips x2 at
+       OTA2's output range from the block simulations (-0.62 to +0.43 V at
+       tt), and x2 stays within -0.10 to +0.11 V for the tone at tt; the
+       model testbench at the crossings (make crossings), slow_rc_bcs among
+       them.
    * - R6
      - If the comparator output that falls for x2 > vcm drives rn, q sticks and
        the density error reaches 10 to 90 % of full scale.
@@ -91,14 +95,20 @@ added cases V1 to V4.
        the 82 dB stretch.
      - minor
      - The noise budget of R2 (43 pA).
-     - model testbench (row sndr_stretch), not built yet.
+     - model testbench (row sndr_stretch, printed). The fitted circuit noise
+       is 39.4 to 40.8 pA over the corners, and the stretch is missed at tt
+       and fast by less than 0.5 dB, where the charge of a run of ones (S1)
+       costs about 3 dB.
    * - R10
      - The plan claimed stability for any K above 0.5, while the linear loop is
        stable only below K = 2.0.
      - minor
      - The plan states only the ideal-loop result and leaves the proof to the
        model.
-     - model testbench at every corner and the low-K crossing, not built yet.
+     - model testbench at every corner and at the crossings (make
+       crossings). With R12 halved or doubled in the model (K = 1.0 and 4.0)
+       the loop stays bounded and the tone loses under 0.6 dB (see the design
+       failures).
    * - S1
      - DAC1 leaving iin 2 ns later than it enters adds 4 fC to every run of
        ones. Runs start on about 0.4 of clocks at 1 uA and 0.05 at 0.1 and
@@ -116,12 +126,12 @@ added cases V1 to V4.
        the dump follower on a gate node of its own, the charge follows dump's
        offset from vcm, and the replica that sets it is sized so that the
        worst is 0.65 fC (tt) in the CI run of commit 6092202 (schematic,
-       extracted DAC core). The
-       model must take these charges, and q is to be retimed if SNDR then
-       fails.
+       extracted DAC core). The model takes the rise and fall charges of
+       the dac_charge testbench at each corner, for both comparator inputs.
+       They cost about 3 dB of SNDR at tt (second harmonic at -85 dBc), and
+       sndr is met at every corner, so q is not retimed.
      - rows dac_run_charge and dac_input_charge (at most 1 fC each); the
-       model testbench (row sndr) is not built yet; listed open as
-       ``model-dac-charge``.
+       model testbench (row sndr) at every corner.
    * - V1
      - 5 of the 27 density_mismatch runs stopped with 'timestep too small' at
        a clock edge, so the row had no figure. Newton ran away through the

@@ -344,3 +344,63 @@ and the crossings (extracted DAC core).
 The deeper cure, giving the replica the drain voltage that the followers see
 so that dump tracks vcm at every corner, is not made; the replica width only
 balances the charge between tt and fast.
+
+OTA gain in place read 27 to 52 dB
+----------------------------------
+
+The model testbench first took each OTA's gain in place as x1 over the AC
+voltage at iin. That read 42.9 dB at tt and 27.4 dB at fast at 10 Hz, rising
+to 57 dB at 400 Hz, well below the 63.9 to 70.6 dB that the OTA was designed
+for. vcm carries a small AC voltage in that testbench, because the DAC's
+common node moves with iin and the bias cell that makes vcm also biases the
+DAC. The gain is now taken against v(iin) - v(vcm), and reads 68.9 dB (tt),
+70.3 dB (slow) and 64.1 dB (fast). The integrator fit was never affected,
+because it takes the whole transfer from the photocurrent to x1, vcm's
+movement included (integrators deck of the model testbench, run by hand at
+each corner, extracted DAC core).
+
+Comparator ramp that never moved
+--------------------------------
+
+The first threshold deck ramped x2 with a B source of the form
+``v(vcm) - span + 2 span min(max(time - t0, 0) / t1, 1)``. In ngspice 45 that
+source stayed at its starting value for the whole transient, so the decisions
+never changed and the threshold measure failed, as it must. A PWL ramp of 0 to
+1 V scaled inside the B source moves as it should.
+
+Model time cut to whole nanoseconds
+-----------------------------------
+
+Under Verilator 5.046, ``$realtime * 1e-9`` is truncated to whole time units
+before the product, so every integration interval of the model was cut to
+whole nanoseconds, and the Verilator and Icarus bitstreams parted from clock
+135 on. The time now passes through a real variable first, and a test holds
+the two simulators to the same bits. Icarus 13 had traps of its own: it reads
+the escape ``"\r"`` in a string as a plain r (the parameter reader then split
+names at every r), and it has no unpacked array parameters and no case on
+strings. The reader matches whitespace by byte code and uses string variables.
+
+A slip in R12 does not fail SNDR
+--------------------------------
+
+The planted circuit fault for the model was first to be R12 drawn with half
+its segments. The model, with the block parameters at tt and only R12 (and
+its leak) changed, gave 81.1 dB with R12 halved and 81.2 dB with R12 doubled,
+against 81.6 dB: the loop stays bounded from K = 1.0 to 4.0, and x2 then
+swings to -0.55 V, still inside OTA2's range. Only a quarter of R12 (61 dB),
+one C1 unit of six (27 dB) or a missing DAC2 (54 dB) failed the row. The
+planted fault is now DAC2's q = 0 switch drawn onto dump in place of vg2,
+which the block simulations carry into the model as a DAC2 of zero (53.4 dB
+at slow, model testbench on a patched copy).
+
+Flow setup of dsm_ctrl
+----------------------
+
+The stock flow's synthesis gave ABC a target of 0 ps, because the platform
+reads the period from a line ``set clk_period`` of the SDC, and the SDC named
+it otherwise; the variable now has that name. The first floorplan left a core
+of 98.3 um, under the 100 um that the power ring needs, because the flow moved
+the core's corner onto the row grid; the corners now lie on the site grid.
+The flow's KLayout deck reported 14 errors, every one a global density rule
+over the small die; the block's DRC is run without the density rules, which
+the chip's fill meets.
