@@ -1,0 +1,592 @@
+verapulse datasheet
+===================
+
+verapulse is the optical channel of a wearable pulse-oximetry chip: a
+current-input, second-order, single-bit continuous-time delta-sigma modulator
+on IHP SG13G2 (sg13_lv MOS, cap_cmim and rsil only). The photodiode current,
+0 to 2 uA, flows straight into the virtual ground of the first integrator, and
+a 2 uA feedback DAC is steered against it at every clock, so the density of
+ones in the bitstream is Iin / 2 uA. The DAC is a wide-swing cascode mirror
+with precise gain, whose cascodes take their gate from one diode-connected
+generator, so both mirror drains sit at equal voltages. It is drawn as a
+common-centroid array. Clocked at 512 kHz, the modulator digitises 10 Hz to
+1 kHz with 81.6 dB SNDR at the worst corner. The digital block dsm_ctrl
+retimes the bitstream and marks the samples that a decimator may use.
+
+Block diagram
+-------------
+
+::
+
+  photodiode             C1 50 pF                    C2 40 pF
+  10 pF || 100 Mohm    +---||---+                  +---||---+
+  anode --> iin ---+---|-       |                  |        |
+                   |   |  OTA1  |--x1-- R12 156k --+--vg2---|-  OTA2 |--x2--+
+                   |  vcm-|+    |       (rsil)     |       vcm-|+   |      |
+                   |   +--------+                  |       +--------+      |
+        DAC1 2 uA  |  (q = 1)        DAC2 1 uA     |  (q = 0)              v
+        steered <--+                 steered <-----+<-- icentre 0.5 uA   StrongARM -- SR latch --> q
+                   |                                                     (clk, vcm tap)      |
+     dac_switch <----------------------------------------------------------------------------+
+     dac_core: wide-swing cascode mirror with precise gain, Vk from one generator, drawn
+     bias: 1 uA from iref, 1:2 PMOS mirror with a gate-helper loop, vcm, dump follower, nbias
+     int_reset: shorts C1 and C2 while rst_n is low
+
+                              +-----------+
+     q ---------------------->|           |---> bs     (q taken on the falling clock edge)
+     clk -------------------->| dsm_ctrl  |---> valid  (high from the 21st rising edge after rst_n)
+     rst_n ------------------>|           |
+                              +-----------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - iin
+     - input
+     - photodiode anode, held at vcm by the first integrator; 0 to 2 uA into the pin
+   * - iref
+     - input
+     - 1 uA reference, sunk from the pin by the chip's reference
+   * - clk
+     - input
+     - 512 kHz clock, 0 to vdd; the comparator decides on the rising edge
+   * - rst_n
+     - input
+     - low shorts both integrators and resets dsm_ctrl
+   * - q
+     - output
+     - raw bitstream from the latch; 1 means DAC1 sank from iin in that clock
+   * - bs
+     - output
+     - q retimed on the falling clock edge (dsm_ctrl)
+   * - valid
+     - output
+     - marks bs as a counted sample (dsm_ctrl)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Typical
+   * - supply vdd
+     - 1.08 to 1.32 V
+     - 1.2 V
+   * - junction temperature
+     - -20 to 85 C
+     - 27 C
+   * - clock
+     - 512 kHz, edges of about 2 ns
+     - 512 kHz
+   * - reference current into iref
+     - 1 uA, sunk
+     - 1 uA
+   * - input current into iin
+     - 0 to 2 uA (full scale 2 uA)
+     - 1 uA
+   * - photodiode at iin
+     - 10 pF with 100 Mohm in parallel, cathode at vdd
+     -
+
+Timing requirements
+-------------------
+
+At power-up the bias must settle before the integrators are released. rst_n
+must therefore stay low for at least 80 us after vdd has passed 1.08 V. The
+bias settles in 55.1 us at the worst corner and in 71.8 us at the worst
+crossing of the ranges (ff, 85 C, 1.32 V with the passives at wcs), which
+leaves 8.2 us of margin. The density testbench releases rst_n exactly 80 us
+after the supply reaches 1.08 V.
+
+rst_n may rise at any phase of the clock. A release within a few
+nanoseconds of a rising edge may or may not count that edge, which moves valid
+by one clock. The testbenches release rst_n 0.4 of a period after a rising
+edge. While rst_n is low, bs and valid are 0.
+
+dsm_ctrl counts rising clock edges after rst_n rises. bs changes on each
+falling edge to the q that the rising edge before it decided. valid rises on
+the falling edge after the 21st rising edge, so the first bs marked valid is
+the decision of that edge, and the 20 decisions before it (the settling clocks
+after reset) are never marked. A consumer takes bs and valid on the rising
+edge, half a clock after they change. The density rows count exactly the bits
+that valid marks, 300 of them from that edge on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Requirement
+     - Value
+   * - rst_n low after vdd passes 1.08 V
+     - at least 80 us
+   * - first bs marked valid
+     - decision of the 21st rising edge after rst_n rises
+   * - bs and valid change
+     - on the falling clock edge, to be taken on the rising edge
+
+Results
+-------
+
+Every figure below comes from one CI run: ``.ci/run`` on a clean clone of
+commit 2631dea with an empty HOME, which ran ``signoff run`` on
+signoff/verapulse.toml and signoff/dac_core.toml. Each row takes its worst
+case over the corners tt, slow (ss, -20 C, 1.08 V, passives wcs) and fast (ff,
+85 C, 1.32 V, passives bcs). The source says what was simulated. Schematic
+means every block from its hand-written netlist with estimated wire loads,
+and the DAC core from the extraction of its drawn layout wherever a testbench
+holds it. Model means the real-number model, whose parameters come from
+schematic simulations of the blocks at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 14 16 12
+
+   * - Row
+     - Limit
+     - Result
+     - Worst at
+     - Source
+     - Testbench
+   * - density_typical: bit-density error at 0.2, 1.0 and 1.8 uA, tt
+     - <= 2 %FS
+     - 0.33 %FS
+     - tt, 0.2 uA
+     - schematic
+     - density
+   * - density: the same at every corner
+     - <= 2 %FS
+     - 0.67 %FS
+     - fast, 1.0 uA
+     - schematic
+     - density
+   * - density_mismatch: 3 mismatch draws per corner and input
+     - <= 2 %FS
+     - 0.67 %FS
+     - fast, 1.0 uA, draw 2
+     - schematic
+     - density
+   * - dac_flatness: DAC current over vcm +-150 mV, 1.08 V
+     - <= 0.3 %
+     - 0.130 %
+     - fast
+     - extracted DAC core
+     - dac
+   * - noise: input-referred, 10 Hz to 1 kHz (.noise estimate)
+     - <= 60 pA
+     - 43.5 pA
+     - fast
+     - schematic
+     - noise
+   * - noise_stretch
+     - <= 45 pA
+     - 43.5 pA
+     - fast
+     - schematic
+     - noise
+   * - pm_int1: first integrator phase margin
+     - >= 60 deg
+     - 68.7 deg
+     - fast
+     - schematic
+     - stability
+   * - pm_int2: second integrator phase margin
+     - >= 60 deg
+     - 94.6 deg
+     - fast
+     - schematic
+     - stability
+   * - power: total at 1 uA, tt
+     - <= 100 uW
+     - 43.7 uW
+     - tt
+     - schematic
+     - density
+   * - sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks
+     - >= 76 dB
+     - 81.7 dB
+     - tt
+     - model
+     - model
+   * - sndr_stretch
+     - >= 82 dB
+     - 81.7 dB
+     - tt
+     - model
+     - model (missed, stretch)
+   * - model_agreement: model against transistors, 0.2, 1.0, 1.8 uA
+     - <= 1.5 %FS
+     - 0.33 %FS
+     - every corner
+     - model and schematic
+     - agreement
+   * - logic_bench: failures of the self-checking testbench
+     - 0
+     - 0
+     - no corner
+     - RTL (Icarus)
+     - logic
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - 0
+     - no corner
+     - RTL (Icarus)
+     - logic
+   * - flow_violations: routing, DRC and antenna
+     - 0
+     - 0
+     - slow and fast
+     - routed dsm_ctrl
+     - flow
+   * - flow_setup_slack, 5 % derate
+     - >= 0 ns
+     - 9.20 ns
+     - slow
+     - routed dsm_ctrl
+     - flow
+   * - flow_hold_slack, 5 % derate
+     - >= 0 ns
+     - 0.129 ns
+     - fast
+     - routed dsm_ctrl
+     - flow
+   * - powerup_settle (own row): bias settled after vdd reaches 1.08 V
+     - <= 80 us
+     - 55.1 us
+     - slow
+     - schematic
+     - powerup
+   * - pm_bias (own row): bias gate-helper loop phase margin
+     - >= 60 deg
+     - 71.1 deg
+     - fast
+     - schematic
+     - bias_loop
+   * - polarity_above, polarity_below (own rows): q at x2 = vcm +- 5 mV
+     - >= 0.9 vdd, <= 0.1 vdd
+     - 1.00 vdd, 9.4e-6 vdd
+     - fast
+     - schematic
+     - polarity
+   * - dac_node_step (own row): DAC common-node step between states
+     - <= 20 mV
+     - 11.8 mV
+     - fast
+     - schematic
+     - dac
+   * - vcm_range (own row)
+     - 0.62 to 0.75 V
+     - 0.651 to 0.718 V
+     - fast, slow
+     - schematic
+     - dac
+   * - dac_run_charge (own row): DAC1 charge of each run of ones
+     - <= 1 fC
+     - 0.65 fC
+     - tt
+     - schematic
+     - dac_charge
+   * - dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input
+     - <= 1 fC
+     - 0.94 fC
+     - slow
+     - schematic
+     - dac_charge
+   * - DAC core DRC and LVS (signoff/dac_core.toml)
+     - 0 errors, match
+     - 0 errors, match
+     -
+     - drawn layout
+     - drc, lvs
+   * - dac_core_flatness (own row): DAC1 and DAC2 over a 0.44 to 0.87 V drain, 1.08 V
+     - <= 0.3 %
+     - 0.22 %
+     - fast
+     - extracted DAC core
+     - dac_core
+   * - latchup_tie_distance, wide_metal_spacing (own rows)
+     - 0, 0
+     - 0, 0
+     -
+     - drawn layout
+     - rules
+
+The stretch row sndr_stretch is missed at tt (81.7 dB) and fast (81.9 dB) and
+met at slow (84.3 dB). The charge that DAC1 adds with each run of ones
+(dac_run_charge) raises the second harmonic to -85 dBc at tt and costs about
+3 dB there. At slow the two edges cancel (0.04 fC) and the second harmonic
+vanishes.
+
+Four planted faults are caught in the same run: the Vk generator's current
+source drawn with L = 300 um (dac_flatness fails at every corner), DAC2's
+q = 0 switch drawn onto dump (sndr fails, the model carries a DAC2 of zero),
+the out1 strap of the drawn DAC core left without its via (LVS fails), and
+valid raised one clock early in dsm_ctrl (logic_bench fails).
+
+Model parameters
+----------------
+
+The model (model/dsm_model.sv) integrates both integrators in 64 steps a
+clock, with the currents below, and decides q at each rising edge. Its
+parameters come from block simulations that the model testbench runs at each
+corner (model/params.py, decks in benches/model/), in the same CI run. The
+DAC core is simulated from its extraction, every other block from its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter (block simulation)
+     - tt
+     - slow
+     - fast
+   * - vcm (V)
+     - 0.690
+     - 0.718
+     - 0.651
+   * - DAC1 sunk from iin, q = 1 (uA)
+     - 2.0053
+     - 2.0050
+     - 1.9958
+   * - DAC1 sunk from iin, q = 0 (pA)
+     - 0.28
+     - 0.05
+     - 1.71
+   * - DAC2 sunk from vg2, q = 0 (uA)
+     - 1.0027
+     - 1.0026
+     - 0.9979
+   * - DAC2 sunk from vg2, q = 1 (pA)
+     - 0.28
+     - 0.05
+     - 1.71
+   * - centring current into vg2, either state (uA)
+     - 0.5512
+     - 0.5065
+     - 0.5965
+   * - R12 (kohm)
+     - 156.0
+     - 152.0
+     - 158.4
+   * - C1 in place, from the photocurrent to x1 (pF)
+     - 50.04
+     - 55.02
+     - 45.02
+   * - first integrator leak G1 (pS)
+     - 78
+     - 27
+     - 525
+   * - C2 in place, from x1 through R12 to x2 (pF)
+     - 40.58
+     - 44.58
+     - 36.59
+   * - second integrator leak G2 (nS)
+     - 0.75
+     - 0.76
+     - 0.89
+   * - OTA1 gain in place, 10 Hz (dB)
+     - 68.9
+     - 70.3
+     - 64.1
+   * - OTA2 gain in place, 10 Hz (dB)
+     - 78.5
+     - 78.7
+     - 76.3
+   * - second pole of each integrator (MHz)
+     - 1.34, 1.19
+     - 1.36, 1.20
+     - 1.28, 1.16
+   * - x1 range, OTA1 into R12 (V from vcm)
+     - -0.59 to +0.45
+     - -0.62 to +0.31
+     - -0.54 to +0.60
+   * - x2 range, OTA2, where the model clips (V from vcm)
+     - -0.62 to +0.43
+     - -0.65 to +0.30
+     - -0.56 to +0.58
+   * - comparator offset (uV)
+     - -0.02
+     - -0.02
+     - -0.03
+   * - comparator input-referred noise (uV rms)
+     - 143
+     - 126
+     - 164
+   * - DAC1 extra charge at a rising edge of q, 3 mV and 150 mV input (fC)
+     - -3.20, -2.75
+     - -5.66, -4.72
+     - -3.90, -3.61
+   * - DAC1 extra charge at a falling edge of q, 3 mV and 150 mV input (fC)
+     - +3.76, +3.40
+     - +5.70, +4.86
+     - +3.35, +3.08
+   * - circuit noise, white part (A^2/Hz)
+     - 1.09e-24
+     - 1.02e-24
+     - 1.18e-24
+   * - circuit noise, 1/f part (A^2, over f)
+     - 1.14e-22
+     - 1.19e-22
+     - 1.08e-22
+   * - circuit noise of the fit, 10 Hz to 1 kHz (pA)
+     - 40.1
+     - 39.4
+     - 40.8
+
+How each is found:
+
+- The DAC and centring currents come from an operating point with q held
+  each way and iin and vg2 held at a copy of vcm, each current in a source of
+  its own.
+- C1 and G1 come from a fit of Y(s) = G + sC (with terms for the testbench's
+  DC servo and the OTA's second pole) to the AC transfer from the photocurrent
+  to x1, over 10 Hz to 100 kHz, in the noise testbench's circuit with its
+  servos. C2 and G2 come the same way from x1 to x2, with R12 from an
+  operating point of the loop filter alone.
+- The ranges of x1 and x2 are the outputs at which each OTA's DC gain, swept
+  with its DC load, falls to 10 % of its peak.
+- The comparator's threshold comes from slow ramps of x2 through the
+  StrongARM and latch, up and down, 0.2 mV a clock. Its noise is an estimate:
+  the preamplifier's output noise from .noise with the clock low (1 Hz to
+  10 GHz), divided by its gain of 4.2. The latch's own noise is not included.
+- DAC1's edge charges come from the dac_charge testbench's circuit and
+  method: the charge into iin in each clock, for each pair of previous and
+  present bits.
+- The circuit noise is fitted as white plus 1/f to the input-referred .noise
+  spectrum from 10 Hz to 1 kHz, and fed to the model as a sequence with a fixed
+  seed (model/noise.py). The model adds photodiode shot noise, 2qI at the
+  photocurrent of each clock.
+
+The model clips x1 and x2 at their ranges. In the SNDR run x1 stays within
+-0.14 to +0.11 V and x2 within -0.12 to +0.13 V (fast), far inside them.
+
+Model against transistors
+-------------------------
+
+The agreement testbench runs the whole circuit and the model with that
+corner's parameters at 0.2, 1.0 and 1.8 uA over the density window (300
+clocks after 20, from reset). The model runs without noise there, because the
+transistor transient carries none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt: transistors, model
+     - slow: transistors, model
+     - fast: transistors, model
+   * - 0.2 uA
+     - 0.1000, 0.1033
+     - 0.1000, 0.1033
+     - 0.1033, 0.1033
+   * - 1.0 uA
+     - 0.4967, 0.5000
+     - 0.5000, 0.5000
+     - 0.5067, 0.5033
+   * - 1.8 uA
+     - 0.9000, 0.9000
+     - 0.9000, 0.9000
+     - 0.9033, 0.9067
+
+No difference is larger than one count of the 300 (0.33 %FS).
+
+Area
+----
+
+Only the DAC core is drawn. Its area, 13,711 um2 (93.8 x 146.2 um), is the
+figure dac_core.area_um2 of signoff's run on signoff/dac_core.toml. The rest
+is an estimate from the drawn sizes of the devices in the cell netlists (the
+width times the length of each MOS, capacitor and resistor body), with no
+spacing, guard rings or wiring, so a drawn block will be larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - DAC core
+     - 13,711
+     - drawn, signoff
+   * - C1 and C2 (eleven cap_cmim)
+     - 59,950
+     - device sizes
+   * - decoupling and tap capacitors of the top level (vdd, vcm, dump, comparator tap)
+     - 17,840
+     - device sizes
+   * - bias capacitors (16.8 pF and 1 pF)
+     - 11,930
+     - device sizes
+   * - R12, the bias zero resistor and the tap resistor (rsil bodies)
+     - 12,320
+     - device sizes
+   * - MOS outside the DAC core (bias cell 12,010, the two OTAs 4,850)
+     - 16,920
+     - device sizes
+   * - total
+     - 132,670 (0.133 mm2)
+     - estimate
+
+The plan's 0.09 mm2 left out the decoupling capacitors and the bias cell's
+capacitors, which together take 29,800 um2.
+
+Plots
+-----
+
+Each plot is drawn by doc/plots.py (``python3 -m doc.plots``) from the run
+folder that its caption names.
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model at tt, the worst corner for SNDR (model, run
+   folder build/signoff/verapulse/spec/model/tt of the CI run of commit
+   2631dea). A 0.9 uA peak tone at 101.5625 Hz on 1 uA, 65536 clocks after
+   1024 settling clocks, 4-term Blackman-Harris window. The shaded band gives
+   81.7 dB of SNDR. The second harmonic at -85 dBc comes from DAC1's edge
+   charges.
+
+.. figure:: dac_current.png
+
+   DAC1 current against the virtual-ground voltage at vdd = 1.08 V, as the
+   change from its value at vcm (extracted DAC core, schematic bias and
+   switches; run folders build/signoff/verapulse/spec/dac/CORNER_vdd_1.08 of
+   the CI run of commit 2631dea). The dashed lines mark +-150 mV.
+
+.. figure:: input_noise.png
+
+   Input-referred circuit noise density from .noise, with the fitted white
+   plus 1/f line dashed (schematic, extracted DAC core; run folders
+   build/signoff/verapulse/spec/model/CORNER/blocks/input_noise of the CI run
+   of commit 2631dea). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
+   1/f corner 92 to 117 Hz.
+
+.. figure:: density_error.png
+
+   Bit-density error of the model against a DC input over 0 to 2 uA in 101
+   steps, at tt, slow and fast (model; ``make linearity``, run folders
+   build/linearity/CORNER/spec/linearity/CORNER, made on the working tree that
+   became commit 2631dea). Dots are the
+   specification's window of 300 clocks after 20, lines a window of 16384
+   clocks after 1024. doc/linearity.rst holds the tables and the SNDR against
+   tone amplitude.
+
+.. figure:: dac_core_layout.png
+
+   The drawn DAC core (layout/dac_core.py, ``make layout``): seven
+   L = 120 um units in one row, D M1a M2a M2c M2b M1b D, the cascodes under
+   them in the same order, M5 beside the right dummy, and substrate ties around
+   and between the columns.

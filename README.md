@@ -6,7 +6,9 @@ on IHP SG13G2. The photodiode current (0 to 2 uA) flows straight into the
 virtual ground of the first integrator, and a 2 uA feedback DAC is steered
 against it every clock, so the density of ones in the bitstream q is
 Iin / 2 uA. It runs from 1.08 to 1.32 V over -20 to 85 C, clocked at 512 kHz,
-and uses only sg13_lv MOS, cap_cmim and rsil.
+and uses only sg13_lv MOS, cap_cmim and rsil. The digital block dsm_ctrl
+retimes q into bs on the falling clock edge and raises valid once the 20
+settling clocks after reset have passed. The datasheet is doc/datasheet.rst.
 
 ```
   photodiode             C1 50 pF                    C2 40 pF
@@ -22,53 +24,69 @@ and uses only sg13_lv MOS, cap_cmim and rsil.
      dac_core: wide-swing cascode mirror with precise gain, Vk from one generator, drawn (L = 120 um units)
      bias: 1 uA from iref, 1:2 PMOS mirror (L = 135 um) with a gate-helper loop, vcm, dump follower, nbias
      int_reset: shorts C1 and C2 while rst_n is low
+
+     q, clk, rst_n --> dsm_ctrl (rtl/dsm_ctrl.sv) --> bs, valid
 ```
 
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
-6092202 with an empty HOME, on 2026-12-25, which ran `signoff run` on both
-configurations. `signoff/dac_core.toml` ended SIGNOFF PASS and
-`signoff/verapulse.toml` SIGNOFF OPEN. The DAC core is drawn, and every
+2631dea with an empty HOME, on 2026-12-25, which ran `signoff run` on both
+configurations. Both ended SIGNOFF PASS. The DAC core is drawn, and every
 testbench that holds it simulates its extraction (Magic, capacitance only).
-Every other block is simulated from its schematic, and nothing here comes from
-a model. Each row takes its worst case over the corners tt, slow (ss, -20 C,
+Every other block is simulated from its schematic. The SNDR comes from the
+real-number model, whose parameters come from block simulations at the same
+corner. Each row takes its worst case over the corners tt, slow (ss, -20 C,
 1.08 V, passives wcs) and fast (ff, 85 C, 1.32 V, passives bcs) unless it says
-otherwise.
+otherwise. The rows, their order and their figures are those of the datasheet
+(doc/datasheet.rst), which also lists the model's parameters at each corner,
+the timing requirements and the area.
 
-| Row | Limit | Result | Worst at | Testbench | Source | Status |
-|---|---|---|---|---|---|---|
-| density_typical: bit-density error at 0.2, 1.0, 1.8 uA, tt | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | density | schematic, extracted DAC core | met |
-| density: the same at every corner | <= 2 %FS | 0.67 %FS | fast, 1.8 uA | density | schematic, extracted DAC core | met |
-| density_mismatch: 3 mismatch draws per corner and input, 27 runs | <= 2 %FS | 0.67 %FS | fast, 1.0 uA, draw 2 | density | schematic, extracted DAC core | met, all 27 runs finish |
-| dac_flatness: DAC current over VG +-150 mV at 1.08 V | <= 0.3 % | 0.130 % | fast | dac | extracted DAC core, schematic bias and switches | met |
-| noise: input-referred, 10 Hz to 1 kHz | <= 60 pA | 43.5 pA | fast | noise | schematic, extracted DAC core | met |
-| noise_stretch | <= 45 pA | 43.5 pA | fast | noise | schematic, extracted DAC core | met (stretch) |
-| pm_int1: first integrator phase margin | >= 60 deg | 68.7 deg | fast | stability | schematic, extracted DAC core | met |
-| pm_int2: second integrator phase margin | >= 60 deg | 94.6 deg | fast | stability | schematic, extracted DAC core | met |
-| power: total at 1 uA, tt | <= 100 uW | 43.7 uW | tt | density | schematic, extracted DAC core | met |
-| sndr, sndr_stretch, model_agreement | >= 76 dB, >= 82 dB, <= 1.5 %FS | none | | | | open: the model is not built |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, >= 0 ns, >= 0 ns | none | | | | open: dsm_ctrl is not written |
-| pm_bias (own row): phase margin of the bias cell's gate-helper loop | >= 60 deg | 71.1 deg | fast | bias_loop | schematic, extracted DAC core | met |
-| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 55.1 us | slow | powerup | schematic, extracted DAC core | met; 71.8 us at the worst crossing (below) |
-| polarity_above (own row): q at x2 = vcm + 5 mV | >= 0.9 vdd | 1.00 vdd | fast | polarity | schematic | met |
-| polarity_below (own row): q at x2 = vcm - 5 mV | <= 0.1 vdd | 9.4e-6 vdd | fast | polarity | schematic | met |
-| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 11.8 mV | fast | dac | extracted DAC core, schematic bias and switches | met |
-| vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | dac | schematic | met |
-| dac_run_charge (own row): DAC1 charge added by each run of ones | <= 1 fC | 0.65 fC | tt | dac_charge | schematic, extracted DAC core | met |
-| dac_input_charge (own row): change of DAC1's edge charge between 3 mV and 150 mV comparator inputs | <= 1 fC | 0.94 fC | slow | dac_charge | schematic, extracted DAC core | met |
-| DAC core DRC (kit KLayout deck) and LVS | 0 errors, match | 0 errors, 15 devices and 5 ports match | | signoff/dac_core.toml | extracted | met |
-| dac_core_flatness (own row): DAC1 and DAC2 currents over a 0.44 to 0.87 V drain, ideal references, 1.08 V | <= 0.3 % | 0.22 % | fast | dac_core | extracted | met |
-| latchup_tie_distance (own row): N+ active farther than 20 um from a substrate tie (LU.b) | 0 | 0 (worst distance 6.35 um) | | rules | drawn layout | met |
-| wide_metal_spacing (own row): spaces beside wide metal under the kit's wide-metal rules | 0 | 0 | | rules | drawn layout | met |
+| Row | Limit | Result | Worst at | Source | Testbench |
+|---|---|---|---|---|---|
+| density_typical: bit-density error at 0.2, 1.0 and 1.8 uA, tt | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | schematic | density |
+| density: the same at every corner | <= 2 %FS | 0.67 %FS | fast, 1.0 uA | schematic | density |
+| density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.67 %FS | fast, 1.0 uA, draw 2 | schematic | density |
+| dac_flatness: DAC current over vcm +-150 mV, 1.08 V | <= 0.3 % | 0.130 % | fast | extracted DAC core | dac |
+| noise: input-referred, 10 Hz to 1 kHz (.noise estimate) | <= 60 pA | 43.5 pA | fast | schematic | noise |
+| noise_stretch | <= 45 pA | 43.5 pA | fast | schematic | noise |
+| pm_int1: first integrator phase margin | >= 60 deg | 68.7 deg | fast | schematic | stability |
+| pm_int2: second integrator phase margin | >= 60 deg | 94.6 deg | fast | schematic | stability |
+| power: total at 1 uA, tt | <= 100 uW | 43.7 uW | tt | schematic | density |
+| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks | >= 76 dB | 81.7 dB | tt | model | model |
+| sndr_stretch | >= 82 dB | 81.7 dB | tt | model | model (missed, stretch) |
+| model_agreement: model against transistors at 0.2, 1.0, 1.8 uA | <= 1.5 %FS | 0.33 %FS | every corner | model and schematic | agreement |
+| logic_bench: failures of the self-checking testbench | 0 | 0 | no corner | RTL (Icarus) | logic |
+| logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL (Icarus) | logic |
+| flow_violations: routing, DRC and antenna | 0 | 0 | slow and fast | routed dsm_ctrl | flow |
+| flow_setup_slack, 5 % derate | >= 0 ns | 9.20 ns | slow | routed dsm_ctrl | flow |
+| flow_hold_slack, 5 % derate | >= 0 ns | 0.129 ns | fast | routed dsm_ctrl | flow |
+| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 55.1 us | slow | schematic | powerup |
+| pm_bias (own row): bias gate-helper loop phase margin | >= 60 deg | 71.1 deg | fast | schematic | bias_loop |
+| polarity_above, polarity_below (own rows): q at x2 = vcm +- 5 mV | >= 0.9 vdd, <= 0.1 vdd | 1.00 vdd, 9.4e-6 vdd | fast | schematic | polarity |
+| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 11.8 mV | fast | schematic | dac |
+| vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | schematic | dac |
+| dac_run_charge (own row): DAC1 charge of each run of ones | <= 1 fC | 0.65 fC | tt | schematic | dac_charge |
+| dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input | <= 1 fC | 0.94 fC | slow | schematic | dac_charge |
+| DAC core DRC and LVS (signoff/dac_core.toml) | 0 errors, match | 0 errors, match | | drawn layout | drc, lvs |
+| dac_core_flatness (own row): DAC1 and DAC2 over a 0.44 to 0.87 V drain, 1.08 V | <= 0.3 % | 0.22 % | fast | extracted DAC core | dac_core |
+| latchup_tie_distance, wide_metal_spacing (own rows) | 0, 0 | 0, 0 | | drawn layout | rules |
 
-Both planted faults are caught in the same run: the Vk generator's current
-source drawn with L = 300 um (dac_flatness fails at every corner) and the out1
-strap of the drawn core left without its via to M4b (LVS fails).
+The stretch row sndr_stretch is missed at tt (81.7 dB) and fast (81.9 dB) and
+met at slow (84.3 dB). The charge that DAC1 adds with each run of ones raises
+the tone's second harmonic to -85 dBc at tt and costs about 3 dB there.
+
+Four planted faults are caught in the same run: the Vk generator's current
+source drawn with L = 300 um (dac_flatness fails at every corner), DAC2's
+q = 0 switch drawn onto dump (sndr fails at 53 to 54 dB, because the block
+simulations hand the model a DAC2 of zero), the out1 strap of the drawn DAC
+core left without its via to M4b (LVS fails), and valid raised one clock
+early in dsm_ctrl (logic_bench fails).
 
 The DAC core measures 93.8 x 146.2 um (13,711 um2). Its mirror units are
 L = 120 um, where the plan had 90 um, so that the noise stretch is met (see
-below), and it is larger than the 8,000 um2 of the plan.
+below), and it is larger than the 8,000 um2 of the plan. The whole modulator
+is estimated at 0.133 mm2 of device area (see the datasheet).
 
 ![DAC core layout](doc/dac_core_layout.png)
 
@@ -77,6 +95,19 @@ writes this picture. The seven L = 120 um units stand in one row, ordered
 D M1a M2a M2c M2b M1b D, so that M1, DAC1 and DAC2 share one centroid, with the
 cascodes under them in the same order, M5 beside the right dummy, and substrate
 ties around and between the columns.
+
+### Model
+
+The model testbench runs the block simulations of each corner (about 40 s),
+writes the model's parameters, and runs the model under Verilator for the
+specification's tone (under a second). `make linearity` (outside CI) sweeps
+the model's density over 0 to 2 uA in 101 steps and its SNDR over tone
+amplitude at tt, slow and fast; doc/linearity.rst has the record. The worst
+density error there is 0.67 %FS over the 300-clock window and 0.53 %FS over
+16384 clocks (fast), almost all of it the offset of the photodiode shunt and
+the gain of DAC1's 1.9958 uA.
+
+![Model output spectrum at tt](doc/model_spectrum.png)
 
 ### Noise contributions
 
@@ -125,8 +156,10 @@ error reads 0.33 %FS either way.
 
 ## Running it
 
-Two commands on a fresh machine of this kind (ngspice 45, KLayout, the
-ihp-sg13g2 PDK under `$PDK_ROOT` and `signoff` are part of the machine):
+Two commands on a fresh machine of this kind (ngspice 45, KLayout, Verilator,
+Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, the ihp-sg13g2 PDK under `$PDK_ROOT` and `signoff` are part of
+the machine):
 
 ```
 make typical     # draws the DAC core, then the whole modulator at the typical corner, 1 uA in; prints density and error_pct
@@ -144,7 +177,11 @@ stands in `signoff/pending`, which CI prints at the end and which lists every
 row and part of the specification that is not met or not built yet.
 
 Other targets: `make layout` draws the DAC core into `build/gds/dac_core.gds`,
-and `make crossings` runs the crossing table (about 5 minutes on 7 cores).
+`make crossings` runs the crossing table, and `make linearity` the model's
+linearity record (both outside CI). The model alone runs with
+`python3 -m model.simulate --params FILE --noise FILE --iin-dc 1e-6`, where
+the parameter file is one that the model testbench wrote
+(`build/signoff/verapulse/spec/model/tt/model.params`).
 
 ## Layout of the repository
 
@@ -154,10 +191,13 @@ and `make crossings` runs the crossing table (about 5 minutes on 7 cores).
 | `layout/` | the DAC core layout script and the project's own check of two kit rules |
 | `benches/` | ngspice testbenches run by signoff |
 | `measure/` | Python measurements that the testbenches hand their results to |
+| `model/` | the real-number model, its Verilator harness, the block-parameter simulations, the model testbenches and the linearity record |
+| `rtl/` | dsm_ctrl and its two Icarus testbenches |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for dsm_ctrl |
 | `crossings/` | the configuration of the crossing runs and the script that writes their table |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the project's configurations and the open items |
-| `doc/` | the design review table, the design failures met, the crossing table and the layout picture |
+| `doc/` | the datasheet and its plot script, the design review table, the design failures met, the crossing table, the linearity record and the plots |
 
 ## Testbenches
 
@@ -172,6 +212,10 @@ and `make crossings` runs the crossing table (about 5 minutes on 7 cores).
 | polarity | comparator and latch with x2 at vcm +- 5 mV | polarity_above, polarity_below |
 | dac_charge | clock, comparator, latch, switch buffers and DAC with iin and vg2 held at vcm; the charge into iin in each clock for every pair of previous and present bits, with comparator inputs of 3 mV and 150 mV | dac_run_charge, dac_input_charge |
 | dac_core (signoff/dac_core.toml) | the DAC core alone from ideal 2 uA and 1 uA references, both outputs swept over 0.44 to 0.87 V at 1.08 V | dac_core_flatness |
+| model | block simulations at the corner (DAC and centring currents in both states, both integrators' transfer in place, R12, both OTAs' output ranges, the comparator's threshold and noise, DAC1's edge charges, the input-referred noise spectrum), then the model under Verilator for the 0.9 uA tone, 1024 + 65536 clocks | sndr, sndr_stretch |
+| agreement | the same block simulations, the whole circuit at 0.2, 1.0 and 1.8 uA as in density, and the model (without noise) over the same window | model_agreement |
+| logic | dsm_ctrl around the model (nominal parameters) in a self-checking Icarus testbench, and a reset test with q at 0, 1, x and z | logic_bench, logic_reset |
+| flow | dsm_ctrl through the stock OpenROAD flow, then each standard-cell corner timed alone with a 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack |
 | rules (signoff/dac_core.toml) | `layout/rules.py` on the drawn GDS: LU.b and the wide-metal spacing rules of the kit | latchup_tie_distance, wide_metal_spacing |
 
 Every clocked testbench takes its clock from eight 0.25 ns ramps in series
