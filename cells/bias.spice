@@ -76,8 +76,9 @@ XPz vss vss vcm vcm sg13_lv_pmos w=2u l=19u
 * node of its own the step stays off vcm.
 * XNfd is 66 um wide, 1.1 times a follower unit: dump then sits a few mV
 * lower, which sets the charge a run of ones leaves on iin (dac_run_charge).
-* At 60 um it read +0.30 fC at tt and -1.07 fC at fast, at 68 um +0.75 and
-* -0.40 fC; at 66 um +0.65 fC at tt and -0.56 fC at fast.
+* With the first switch sizes it read +0.30 fC at tt and -1.07 fC at fast at
+* 60 um, +0.75 and -0.40 fC at 68 um, and +0.65 and -0.56 fC at 66 um. The
+* switch sizes of dac_switch now balance what is left.
 XNfd dgate dgate vrep vss sg13_lv_nmos w=66u l=10u
 XPzd vss vss vrep vrep sg13_lv_pmos w=2u l=19u
 
