@@ -77,6 +77,7 @@ names as the worst. A dash stands for a run that gave no figure.
      - polarity.q_below (x vdd)
      - dac_charge.run_fc (fC)
      - dac_charge.input_fc (fC)
+     - model.sndr_db (dB)
      - density.error_pct (%FS)
      - density.power_uw (uW)
    * - limit
@@ -92,124 +93,132 @@ names as the worst. A dash stands for a run that gave no figure.
      - at most 0.1
      - at most 1
      - at most 1
+     - at least 76; at least 82 (stretch)
      - at most 2 at iin=1e-06
      - at most 100 at iin=1e-06
    * - ss_hot_low
      - 68.83
      - 78.1
-     - 4.221
+     - 10.6
      - 0.7355
-     - 0.0398
-     - 43.28
-     - 73.36
-     - 97.98
+     - 0.02442
+     - 43.25
+     - 73.37
+     - 97.99
      - 1
      - 2.352e-07
-     - 0.1845
-     - 0.7843
-     - 0
-     - 38.74
+     - 0.7402
+     - 0.7703
+     - 80.55 (stretch)
+     - 0.3333
+     - 38.73
    * - ff_hot_low
-     - 63.6
+     - 63.16
      - 76.87
-     - 6.987
+     - 8.687
      - 0.6431
-     - 0.1299
-     - 43.45
-     - 73.12
+     - 0.1114
+     - 43.42
+     - 73.14
      - 98.85
      - 1
      - 1.166e-05
-     - 0.2129
-     - 0.4059
+     - 0.2507
+     - 0.3778
+     - 83.49
      - 0.3333
-     - 40.18
+     - 40.17
    * - ff_cold_high
-     - 49.19
+     - 49.2
      - 76.68
-     - 5.784
+     - 3.672
      - 0.6384
-     - 0.08412
-     - 41.65
-     - 71.82
+     - 0.06953
+     - 41.64
+     - 71.84
      - 98.1
      - 1
      - 2.925e-07
-     - 0.1801
-     - 0.2928
+     - 0.5973
+     - 0.3128
+     - 82.52
      - 0.3333
-     - 49.07
+     - 49.06
    * - tt_rc_bcs
-     - 46.97
+     - 46.93
      - 71.29
-     - 9
+     - 3.603
      - 0.69
-     - 0.05699
-     - 42.46
-     - 68.21
-     - 93.65
+     - 0.04152
+     - 42.45
+     - 68.23
+     - 93.66
      - 1
      - 1.678e-07
-     - 0.6261
-     - 0.4279
+     - 0.1202
+     - 0.4107
+     - 84.25
      - 0
-     - 43.76
+     - 43.75
    * - tt_rc_wcs
-     - 61.6
+     - 61.63
      - 82.89
-     - 9
+     - 3.603
      - 0.69
-     - 0.05699
-     - 42.71
-     - 76.98
+     - 0.04152
+     - 42.7
+     - 77
      - 102.5
      - 1
      - 1.678e-07
-     - 0.6708
-     - 0.4682
-     - 0
+     - 0.1643
+     - 0.4486
+     - 84.11
+     - 0.3333
      - 43.75
    * - slow_rc_bcs
-     - 42.73
+     - 42.8
      - 71.11
-     - 1.059
+     - 1.583
      - 0.7177
-     - 0.02005
-     - 41.62
+     - 0.01081
+     - 41.61
      - 68.05
      - 92.62
      - 1
      - 1.662e-08
-     - 0.1034
-     - 0.9231
+     - 0.1144
+     - 0.8959
+     - 83.65
      - 0.3333
      - 38.14
    * - fast_rc_wcs
-     - 71.78
+     - 71.87
      - 82.48
-     - 11.8
+     - 11.61
      - 0.6512
-     - 0.1299
-     - 43.72
-     - 77.78
+     - 0.1114
+     - 43.71
+     - 77.8
      - 103.9
      - 1
      - 9.373e-06
-     - 0.5626
-     - 0.3021
-     - 0.6667
-     - 49.85
+     - 0.102
+     - 0.3002
+     - 83.78
+     - 0.3333
+     - 49.84
 
 How the figures were made
 -------------------------
 
-The figures come from ``make crossings``, run on 2026-12-25 at commit 585e97d
+The figures come from ``make crossings``, run on 2026-12-26 at commit c0f4b17
 with uncommitted changes. It ran one ``signoff sim`` for each testbench at each
 crossing, so that a run that fails leaves the figures of the others in their
 own ``values.csv``. BENCH and CORNER stand for the testbench and the crossing:
 
-For the testbenches powerup, bias_loop, dac, noise, stability, polarity and
-dac_charge:
+For the testbenches powerup, bias_loop, dac, noise, stability, polarity,
+dac_charge and model:
 
 ::
 
@@ -222,13 +231,14 @@ For the testbench density:
    signoff sim crossings/verapulse.toml BENCH --corner CORNER --at iin=1e-6 --samples 0 -j 1 --out build/crossings/BENCH/CORNER
 
 The DAC core is simulated from its extracted layout (Magic, capacitance only)
-in the testbenches powerup, bias_loop, dac, noise, stability, dac_charge and
-density. Every other block is simulated from its schematic. No crossing is run
-with mismatch samples, so the row density_mismatch is not judged here. The rows
-density_typical and power bind only at the corners named in the specification,
-so at the crossings these figures are for comparison.
+in the testbenches powerup, bias_loop, dac, noise, stability, dac_charge, model
+and density. Every other block is simulated from its schematic. No crossing is
+run with mismatch samples, so the row density_mismatch is not judged here. The
+rows density_typical and power bind only at the corners named in the
+specification, so at the crossings these figures are for comparison.
 
 Misses and runs with no figure
 ------------------------------
 
-Every run gave its figures, and signoff sim reports no row missed.
+- ss_hot_low, model testbench: model.sndr_db is 80.55 dB, against at least 82
+  dB (row sndr_stretch, a stretch row, which gates nothing).

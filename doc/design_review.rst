@@ -67,7 +67,7 @@ added cases V1 to V4.
        OTA2's output range from the block simulations (-0.62 to +0.43 V at
        tt), and x2 stays within -0.10 to +0.11 V for the tone at tt; the
        model testbench at the crossings (make crossings), slow_rc_bcs among
-       them.
+       them (83.7 dB there).
    * - R6
      - If the comparator output that falls for x2 > vcm drives rn, q sticks and
        the density error reaches 10 to 90 % of full scale.
@@ -87,8 +87,8 @@ added cases V1 to V4.
      - 63 whole-circuit transients at 3 minutes on 8 cores leave little of the
        30-minute CI target, and a fault on a density row would add 27 runs.
      - minor
-     - The planted circuit fault aims at the dac testbench. The CI wall time is
-       recorded in the README.
+     - The planted circuit faults aim at the dac and model testbenches. The CI
+       wall time is recorded in the README.
      - CI wall time.
    * - R9
      - 50 pA of circuit noise with 17.8 pA of shot noise gives 81.6 dB, short of
@@ -96,9 +96,9 @@ added cases V1 to V4.
      - minor
      - The noise budget of R2 (43 pA).
      - model testbench (row sndr_stretch, printed). The fitted circuit noise
-       is 39.4 to 40.8 pA over the corners, and the stretch is missed at tt
-       and fast by less than 0.5 dB, where the charge of a run of ones (S1)
-       costs about 3 dB.
+       is 39.4 to 40.8 pA over the corners, and the stretch is met at every
+       corner (84.0 dB at fast in the CI run of commit c0f4b17, model); it is
+       missed at one crossing, ss, 85 C, 1.08 V (80.5 dB, make crossings).
    * - R10
      - The plan claimed stability for any K above 0.5, while the linear loop is
        stable only below K = 2.0.
@@ -128,8 +128,11 @@ added cases V1 to V4.
        worst is 0.65 fC (tt) in the CI run of commit 6092202 (schematic,
        extracted DAC core). The model takes the rise and fall charges of
        the dac_charge testbench at each corner, for both comparator inputs.
-       They cost about 3 dB of SNDR at tt (second harmonic at -85 dBc), and
-       sndr is met at every corner, so q is not retimed.
+       With those switch sizes they cost about 3 dB of SNDR at tt (second
+       harmonic at -85 dBc, 81.7 dB). sndr was met at every corner, so q is
+       not retimed, but the switches were resized so that the two edges
+       cancel: 0.14 fC at most at the corners and 84.0 dB at the worst one
+       (CI run of commit c0f4b17; see the design failures).
      - rows dac_run_charge and dac_input_charge (at most 1 fC each); the
        model testbench (row sndr) at every corner.
    * - V1

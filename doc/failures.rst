@@ -404,3 +404,35 @@ the core's corner onto the row grid; the corners now lie on the site grid.
 The flow's KLayout deck reported 14 errors, every one a global density rule
 over the small die; the block's DRC is run without the density rules, which
 the chip's fill meets.
+
+Run charge cost 3 dB of SNDR
+----------------------------
+
+With the first switch sizes (2/0.5 um for all four switches), the model gave
+81.7 dB at tt and 81.9 dB at fast, short of the 82 dB stretch, with the second
+harmonic at -85 dBc. Zeroing the edge charges in the model gave 84.3 dB, and
+edge charges that cancel (rise = -fall) cost nothing, so the loss was the
+charge that each run of ones leaves on iin: +0.57 fC at tt and -0.56 fC at
+fast (dac_charge testbench). With dump forced to an ideal copy of vcm in a
+copy of that testbench, the run charge fell to 0.03 fC at tt and 0.19 fC at
+fast, so most of it comes from dump's level following the state of q (about
+10 mV below vcm while it takes DAC1's 2 uA, and 3 to 14 mV above while it
+takes DAC2's 1 uA), which makes out1 step at each edge.
+
+The strength of the gate drivers' pull-down moved only the fast corner, by
+0.25 fC at most, and their pull-up moved nothing. Longer switches, or dummy
+capacitance on out1, helped fast and hurt tt. An unequal pair (XS1 against XS2
+in W or L) moved the charge by several fC, at slow in the opposite sense to tt
+and fast. A small, balanced pair of about 0.25 um2 each (XS1 0.6/0.42 um,
+XS2 0.98/0.26 um), DAC2's switches at 0.6/0.42 um and a slower rise of gqb
+(XPb2 1/0.3 um) give +0.08 and +0.14 fC at tt, -0.11 and -0.05 fC at slow and
+-0.10 and -0.07 fC at fast (3 mV and 150 mV comparator inputs), and the model
+then gives 84.2 dB at tt and 84.0 dB at fast. Make before break still holds:
+the higher of gq and gqb stays within 21 mV of vdd through every edge. These
+figures are from copies of the dac_charge, dac, polarity and model testbenches
+with the changed cell, at tt, slow and fast (extracted DAC core); 28 switch
+variants were tried. The balance is a tuned one, so dac_charge must be rerun
+at every corner after any change to the switches. In three mismatch draws at
+tt the run charge spread by about 0.15 fC either way, as it did with the
+first sizes. The deeper cure is a dump follower that holds dump within a few
+millivolts of vcm at both currents, which is not made.

@@ -31,9 +31,13 @@ settling clocks after reset have passed. The datasheet is doc/datasheet.rst.
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
-2631dea with an empty HOME, on 2026-12-25, which ran `signoff run` on both
-configurations. Both ended SIGNOFF PASS. The DAC core is drawn, and every
-testbench that holds it simulates its extraction (Magic, capacitance only).
+c0f4b17 with an empty HOME, on 2026-12-26, which ran `signoff run` on both
+configurations. Every row was met there, and `signoff/dac_core.toml` ended
+SIGNOFF PASS. `signoff/verapulse.toml` ended SIGNOFF FAIL only because the
+patch of the planted DAC2 fault no longer applied to the resized switches.
+Commit 10397c1 rebased the patch, and the CI runs after it end SIGNOFF PASS on
+both (see Run time below). The DAC core is drawn, and every testbench that
+holds it simulates its extraction (Magic, capacitance only).
 Every other block is simulated from its schematic. The SNDR comes from the
 real-number model, whose parameters come from block simulations at the same
 corner. Each row takes its worst case over the corners tt, slow (ss, -20 C,
@@ -44,18 +48,18 @@ the timing requirements and the area.
 
 | Row | Limit | Result | Worst at | Source | Testbench |
 |---|---|---|---|---|---|
-| density_typical: bit-density error at 0.2, 1.0 and 1.8 uA, tt | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | schematic | density |
-| density: the same at every corner | <= 2 %FS | 0.67 %FS | fast, 1.0 uA | schematic | density |
+| density_typical: bit-density error at 0.2, 1.0 and 1.8 uA, tt | <= 2 %FS | 0 %FS | tt, every input | schematic | density |
+| density: the same at every corner | <= 2 %FS | 0.67 %FS | fast, 1.8 uA | schematic | density |
 | density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.67 %FS | fast, 1.0 uA, draw 2 | schematic | density |
-| dac_flatness: DAC current over vcm +-150 mV, 1.08 V | <= 0.3 % | 0.130 % | fast | extracted DAC core | dac |
+| dac_flatness: DAC current over vcm +-150 mV, 1.08 V | <= 0.3 % | 0.111 % | fast | extracted DAC core | dac |
 | noise: input-referred, 10 Hz to 1 kHz (.noise estimate) | <= 60 pA | 43.5 pA | fast | schematic | noise |
 | noise_stretch | <= 45 pA | 43.5 pA | fast | schematic | noise |
 | pm_int1: first integrator phase margin | >= 60 deg | 68.7 deg | fast | schematic | stability |
 | pm_int2: second integrator phase margin | >= 60 deg | 94.6 deg | fast | schematic | stability |
 | power: total at 1 uA, tt | <= 100 uW | 43.7 uW | tt | schematic | density |
-| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks | >= 76 dB | 81.7 dB | tt | model | model |
-| sndr_stretch | >= 82 dB | 81.7 dB | tt | model | model (missed, stretch) |
-| model_agreement: model against transistors at 0.2, 1.0, 1.8 uA | <= 1.5 %FS | 0.33 %FS | every corner | model and schematic | agreement |
+| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks | >= 76 dB | 84.0 dB | fast | model | model |
+| sndr_stretch | >= 82 dB | 84.0 dB | fast | model | model |
+| model_agreement: model against transistors at 0.2, 1.0, 1.8 uA | <= 1.5 %FS | 0.33 %FS | tt and slow, 0.2 uA | model and schematic | agreement |
 | logic_bench: failures of the self-checking testbench | 0 | 0 | no corner | RTL (Icarus) | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL (Icarus) | logic |
 | flow_violations: routing, DRC and antenna | 0 | 0 | slow and fast | routed dsm_ctrl | flow |
@@ -64,17 +68,19 @@ the timing requirements and the area.
 | powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 55.1 us | slow | schematic | powerup |
 | pm_bias (own row): bias gate-helper loop phase margin | >= 60 deg | 71.1 deg | fast | schematic | bias_loop |
 | polarity_above, polarity_below (own rows): q at x2 = vcm +- 5 mV | >= 0.9 vdd, <= 0.1 vdd | 1.00 vdd, 9.4e-6 vdd | fast | schematic | polarity |
-| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 11.8 mV | fast | schematic | dac |
+| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 11.6 mV | fast | schematic | dac |
 | vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | schematic | dac |
-| dac_run_charge (own row): DAC1 charge of each run of ones | <= 1 fC | 0.65 fC | tt | schematic | dac_charge |
-| dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input | <= 1 fC | 0.94 fC | slow | schematic | dac_charge |
+| dac_run_charge (own row): DAC1 charge of each run of ones | <= 1 fC | 0.14 fC | tt | schematic | dac_charge |
+| dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input | <= 1 fC | 0.91 fC | slow | schematic | dac_charge |
 | DAC core DRC and LVS (signoff/dac_core.toml) | 0 errors, match | 0 errors, match | | drawn layout | drc, lvs |
 | dac_core_flatness (own row): DAC1 and DAC2 over a 0.44 to 0.87 V drain, 1.08 V | <= 0.3 % | 0.22 % | fast | extracted DAC core | dac_core |
 | latchup_tie_distance, wide_metal_spacing (own rows) | 0, 0 | 0, 0 | | drawn layout | rules |
 
-The stretch row sndr_stretch is missed at tt (81.7 dB) and fast (81.9 dB) and
-met at slow (84.3 dB). The charge that DAC1 adds with each run of ones raises
-the tone's second harmonic to -85 dBc at tt and costs about 3 dB there.
+Every row is met at every corner, the stretch rows too. The SNDR is set by the
+circuit noise and the photodiode's shot noise. The DAC switches were resized
+so that the two edges of DAC1 cancel to 0.14 fC or less for each run of ones;
+with the first sizes (0.65 fC) the second harmonic reached -85 dBc and the
+SNDR 81.7 dB at tt (see doc/failures.rst).
 
 Four planted faults are caught in the same run: the Vk generator's current
 source drawn with L = 300 um (dac_flatness fails at every corner), DAC2's
@@ -118,7 +124,7 @@ At the fast corner, the worst, the same CI run gives:
 |---|---|---|
 | bias: PMOS reference mirror and the rest | XP0 27.7 pA, XP1 and XP2 13.9 pA each, XNb 4.0 pA | 34.5 pA |
 | dac_core (extracted) | the four M1 and M2 units, 12.8 to 13.0 pA each | 25.8 pA |
-| ota (first integrator) | its PMOS loads, 2.6 to 2.7 pA each | 5.6 pA |
+| ota (first integrator) | its PMOS loads, 2.6 to 2.7 pA each | 5.5 pA |
 | switches, second OTA, reset, comparator | | 0.2 pA together |
 | other sources (resistors, photodiode shunt) | | 0.6 pA |
 | total | | 43.5 pA |
@@ -131,12 +137,16 @@ cost both bias loop margin and power-up time.
 
 ### Crossings
 
-Each block's shortest testbench was also run at seven crossings of the
-specification's ranges (`make crossings`, outside CI; doc/crossings.rst has the
-table and the run, which was made on the working tree that became commit
-6092202; schematic, with the DAC core extracted). Every row is met there.
-The tightest are powerup_settle, 71.8 us at ff, 85 C, 1.32 V with rsil and
-cap_cmim at wcs, and dac_input_charge, 0.92 fC at ss, -20 C, 1.08 V with the passives at bcs. An
+Each block's shortest testbench, the model testbench among them, was also run
+at seven crossings of the specification's ranges (`make crossings`, outside
+CI; doc/crossings.rst has the table and the run, which was made at commit
+c0f4b17 with only documentation changed beside it; schematic, with the DAC
+core extracted). Every row that gates is met there. The tightest are
+powerup_settle, 71.9 us at ff, 85 C, 1.32 V with rsil and cap_cmim at wcs, and
+dac_input_charge, 0.90 fC at ss, -20 C, 1.08 V with the passives at bcs. The
+SNDR is 80.5 to 84.2 dB. The edges of DAC1 cancel less well away from the
+three corners, so the stretch row sndr_stretch is missed at ss, 85 C, 1.08 V
+(80.5 dB, where a run of ones adds 0.74 fC); a stretch row gates nothing. An
 earlier run had three cases open, each mended since (see doc/failures.rst):
 the bias took 87.9 us to settle at the first of those crossings, vcm stepped
 with q through the gate node that the dump follower shared with the vcm
@@ -146,7 +156,13 @@ point at ff, -20 C, 1.32 V.
 ### Run time
 
 `make typical` takes 2 min 1 s on an idle core of this machine (commit
-6092202). The CI run above took 10 min 58 s on the 8 cores of this machine.
+6092202). The CI run of commit c0f4b17 took 22 min 44 s on the 8 cores of this
+machine while `make crossings` ran beside it, and that of commit 42d110e,
+whose circuits differ only in the DAC switches, 18 min 1 s beside other
+testbench runs. The model testbench takes about 1 minute a corner
+(its block simulations) and the agreement testbench 2 to 5 minutes (three
+whole-circuit transients side by side); the flow of dsm_ctrl takes under a
+minute.
 
 In the density testbench at halved tolerances (reltol=5e-5, trtol=3.5), run
 outside CI on the working tree that became commit 633822e, the counts of ones
