@@ -109,8 +109,9 @@ At power-up the bias must settle before the integrators are released. rst_n
 must therefore stay low for at least 80 us after vdd has passed 1.08 V. The
 bias settles in 55.1 us at the worst corner and in 71.9 us at the worst
 crossing of the ranges (ff, 85 C, 1.32 V with the passives at wcs), which
-leaves 8.1 us of margin. The density testbench releases rst_n exactly 80 us
-after the supply reaches 1.08 V.
+leaves 8.1 us of margin. The density testbench ramps the supply in 10 us and
+releases rst_n at 90 us, 80 us (slow) to 81.8 us (fast) after the supply
+passes 1.08 V.
 
 rst_n may rise at any phase of the clock. A release within a few
 nanoseconds of a rising edge may or may not count that edge, which moves valid
@@ -142,17 +143,15 @@ Results
 -------
 
 Every figure below comes from one CI run: ``.ci/run`` on a clean clone of
-commit c0f4b17 with an empty HOME, which ran ``signoff run`` on
+commit 4fbdeed with an empty HOME, which ran ``signoff run`` on
 signoff/verapulse.toml and signoff/dac_core.toml. Each row takes its worst
 case over the corners tt, slow (ss, -20 C, 1.08 V, passives wcs) and fast (ff,
 85 C, 1.32 V, passives bcs). The source says what was simulated. Schematic
 means every block from its hand-written netlist with estimated wire loads,
 and the DAC core from the extraction of its drawn layout wherever a testbench
 holds it. Model means the real-number model, whose parameters come from
-schematic simulations of the blocks at the same corner. Every row was met in
-that run. Its verdict on signoff/verapulse.toml was SIGNOFF FAIL only because
-the patch of the planted DAC2 fault no longer applied to the resized switches,
-which commit 10397c1 mended.
+schematic simulations of the blocks at the same corner. Both configurations
+ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -559,7 +558,7 @@ folder that its caption names.
 
    Output spectrum of the model at fast, the worst corner for SNDR (model, run
    folder build/signoff/verapulse/spec/model/fast of the CI run of commit
-   c0f4b17). A 0.9 uA peak tone at 101.5625 Hz on 1 uA, 65536 clocks after
+   4fbdeed). A 0.9 uA peak tone at 101.5625 Hz on 1 uA, 65536 clocks after
    1024 settling clocks, 4-term Blackman-Harris window. The shaded band gives
    84.0 dB of SNDR, and no harmonic stands above -93 dBc.
 
@@ -568,14 +567,14 @@ folder that its caption names.
    DAC1 current against the virtual-ground voltage at vdd = 1.08 V, as the
    change from its value at vcm (extracted DAC core, schematic bias and
    switches; run folders build/signoff/verapulse/spec/dac/CORNER_vdd_1.08 of
-   the CI run of commit c0f4b17). The dashed lines mark +-150 mV.
+   the CI run of commit 4fbdeed). The dashed lines mark +-150 mV.
 
 .. figure:: input_noise.png
 
    Input-referred circuit noise density from .noise, with the fitted white
    plus 1/f line dashed (schematic, extracted DAC core; run folders
    build/signoff/verapulse/spec/model/CORNER/blocks/input_noise of the CI run
-   of commit c0f4b17). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
+   of commit 4fbdeed). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
    1/f corner 92 to 117 Hz.
 
 .. figure:: density_error.png

@@ -97,7 +97,7 @@ added cases V1 to V4.
      - The noise budget of R2 (43 pA).
      - model testbench (row sndr_stretch, printed). The fitted circuit noise
        is 39.4 to 40.8 pA over the corners, and the stretch is met at every
-       corner (84.0 dB at fast in the CI run of commit c0f4b17, model); it is
+       corner (84.0 dB at fast in the CI run of commit 4fbdeed, model); it is
        missed at one crossing, ss, 85 C, 1.08 V (80.5 dB, make crossings).
    * - R10
      - The plan claimed stability for any K above 0.5, while the linear loop is
@@ -132,7 +132,7 @@ added cases V1 to V4.
        harmonic at -85 dBc, 81.7 dB). sndr was met at every corner, so q is
        not retimed, but the switches were resized so that the two edges
        cancel: 0.14 fC at most at the corners and 84.0 dB at the worst one
-       (CI run of commit c0f4b17; see the design failures).
+       (CI run of commit 4fbdeed; see the design failures).
      - rows dac_run_charge and dac_input_charge (at most 1 fC each); the
        model testbench (row sndr) at every corner.
    * - V1

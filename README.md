@@ -31,12 +31,8 @@ settling clocks after reset have passed. The datasheet is doc/datasheet.rst.
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
-c0f4b17 with an empty HOME, on 2026-12-26, which ran `signoff run` on both
-configurations. Every row was met there, and `signoff/dac_core.toml` ended
-SIGNOFF PASS. `signoff/verapulse.toml` ended SIGNOFF FAIL only because the
-patch of the planted DAC2 fault no longer applied to the resized switches.
-Commit 10397c1 rebased the patch, and the CI runs after it end SIGNOFF PASS on
-both (see Run time below). The DAC core is drawn, and every testbench that
+4fbdeed with an empty HOME, on 2026-12-26, which ran `signoff run` on both
+configurations. Both ended SIGNOFF PASS. The DAC core is drawn, and every testbench that
 holds it simulates its extraction (Magic, capacitance only).
 Every other block is simulated from its schematic. The SNDR comes from the
 real-number model, whose parameters come from block simulations at the same
@@ -156,10 +152,7 @@ point at ff, -20 C, 1.32 V.
 ### Run time
 
 `make typical` takes 2 min 1 s on an idle core of this machine (commit
-6092202). The CI run of commit c0f4b17 took 22 min 44 s on the 8 cores of this
-machine while `make crossings` ran beside it, and that of commit 42d110e,
-whose circuits differ only in the DAC switches, 18 min 1 s beside other
-testbench runs. The model testbench takes about 1 minute a corner
+6092202). The CI run above took 18 min 29 s on the 8 cores of this machine. The model testbench takes about 1 minute a corner
 (its block simulations) and the agreement testbench 2 to 5 minutes (three
 whole-circuit transients side by side); the flow of dsm_ctrl takes under a
 minute.
