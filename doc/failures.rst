@@ -415,12 +415,12 @@ edge charges that cancel (rise = -fall) cost nothing, so the loss was the
 charge that each run of ones leaves on iin: +0.57 fC at tt and -0.56 fC at
 fast (dac_charge testbench). With dump forced to an ideal copy of vcm in a
 copy of that testbench, the run charge fell to 0.03 fC at tt and 0.19 fC at
-fast, so most of it comes from dump's level following the state of q (about
+fast, so most of it comes from dump's level following the state of q (3 to
 10 mV below vcm while it takes DAC1's 2 uA, and 3 to 14 mV above while it
-takes DAC2's 1 uA), which makes out1 step at each edge.
+takes DAC2's 1 uA, at tt and fast), which makes out1 step at each edge.
 
 The strength of the gate drivers' pull-down moved only the fast corner, by
-0.25 fC at most, and their pull-up moved nothing. Longer switches, or dummy
+0.25 fC at most, and their pull-up by less than 0.1 fC. Longer switches, or dummy
 capacitance on out1, helped fast and hurt tt. An unequal pair (XS1 against XS2
 in W or L) moved the charge by several fC, at slow in the opposite sense to tt
 and fast. A small, balanced pair of about 0.25 um2 each (XS1 0.6/0.42 um,
