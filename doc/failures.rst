@@ -436,3 +436,25 @@ at every corner after any change to the switches. In three mismatch draws at
 tt the run charge spread by about 0.15 fC either way, as it did with the
 first sizes. The deeper cure is a dump follower that holds dump within a few
 millivolts of vcm at both currents, which is not made.
+
+Fault patch that no longer applied
+----------------------------------
+
+The CI run of commit c0f4b17, which resized the DAC switches, met every row
+but ended SIGNOFF FAIL: the patch of the planted DAC2 fault carried the old
+XS3 line as context, so it no longer applied to dac_switch.spice, and signoff
+counts a fault that cannot be planted as a failure. The patch was made again
+from the resized cell (commit 10397c1), and the fault is caught as before
+(53.9 dB at tt, model testbench on a patched copy). A change to a cell that a
+fault patch touches must be followed by a dry run of that patch.
+
+Tests that passed a factor of 2
+-------------------------------
+
+The first tests of the noise-sequence generator compared values in A^2/Hz
+and A with ``pytest.approx(..., rel=...)``, which keeps an absolute tolerance
+of 1e-12 beside the relative one, so a deliberate factor-2 error in the
+variance still passed. They now compare ratios to 1 with an absolute
+tolerance. A single 65536-clock record of white noise also scatters its SNDR
+by about 0.6 dB rms, so the SNDR measurement's known-answer test pools 16
+records (about 0.15 dB) to hold 0.5 dB.

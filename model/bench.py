@@ -43,17 +43,8 @@ def deck_value(deck, name):
     return spice_number(values[0])
 
 
-def corner_parameters(folder, header, netlist, vdd):
-    """Block parameters at this corner, written to folder/model.params and printed."""
-    found = params.block_parameters(folder / "blocks", header, netlist, vdd)
-    params.write_params(folder / "model.params", found)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return folder / "model.params", found
-
-
 def tone(folder, header, netlist, vdd):
-    parameter_file, found = corner_parameters(folder, header, netlist, vdd)
+    parameter_file, found = params.corner_parameters(folder, header, netlist, vdd)
     clocks = TONE_SETTLING + TONE_CLOCKS
     noise_file = folder / "noise.txt"
     noise.write_sequence(noise_file, found["noise_white_a2_per_hz"], found["noise_flicker_a2"], clocks, found["period_s"], NOISE_SEED)
@@ -99,7 +90,7 @@ def agreement(folder, header, netlist, vdd):
     # transistors, one run per input, side by side
     with ThreadPoolExecutor(max_workers=len(AGREEMENT_INPUTS_A)) as pool:
         runs = [pool.submit(transistor_density, folder / "transistors", header, netlist, vdd, iin) for iin in AGREEMENT_INPUTS_A]
-        parameter_file, found = corner_parameters(folder, header, netlist, vdd)
+        parameter_file, found = params.corner_parameters(folder, header, netlist, vdd)
         circuit = [run.result() for run in runs]
 
     binary = simulate.compile_model(folder / "verilator")

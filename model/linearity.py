@@ -277,9 +277,7 @@ def main(argv=None):
             corner = f"none (parameters from {args.params})"
         else:
             folder, header, netlist, vdd = params.environment()
-            found = params.block_parameters(folder / "blocks", header, netlist, vdd)
-            parameter_file = folder / "model.params"
-            params.write_params(parameter_file, found)
+            parameter_file, found = params.corner_parameters(folder, header, netlist, vdd)
             corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         figures = sweep(folder, parameter_file, found, corner)
     except (params.SimulationError, simulate.ModelError, BadWaveform, BadRecord, OSError, ValueError) as error:

@@ -9,6 +9,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from model import simulate
+
 BAND_HZ = (10.0, 1000.0)
 PARAMETERS = ("noise_white_a2_per_hz", "noise_flicker_a2", "period_s")
 
@@ -62,25 +64,14 @@ def write_sequence(path, white, flicker, clocks, period_s, seed):
 
 
 def read_params(path):
-    """White, flicker and period from a file of "name = value" lines."""
+    """White, flicker and period from a model parameter file."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} does not exist")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        name, equals, word = (part.strip() for part in text.partition("="))
-        if not equals or not name or not word:
-            raise ValueError(f"{path} line {number} is not 'name = value'")
-        try:
-            value = float(word)
-        except ValueError:
-            raise ValueError(f"{path} line {number}: {word} is not a number") from None
-        if name in values:
-            raise ValueError(f"{path} line {number} sets {name} again")
-        values[name] = value
+    try:
+        values = simulate.read_params(path)
+    except simulate.ModelError as error:
+        raise ValueError(str(error)) from None
     if missing := [name for name in PARAMETERS if name not in values]:
         raise ValueError(f"{path} has no {', '.join(missing)}")
     return {name: values[name] for name in PARAMETERS}

@@ -277,6 +277,16 @@ def write_params(path, found):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def corner_parameters(folder, header, netlist, vdd, out="model.params"):
+    """Block parameters at this corner, written to folder/out and printed; returns (that file, the parameters)."""
+    found = block_parameters(Path(folder) / "blocks", header, netlist, vdd)
+    parameter_file = Path(folder) / out
+    write_params(parameter_file, found)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return parameter_file, found
+
+
 def environment():
     """(folder, header, netlist, vdd) from signoff's variables."""
     try:
@@ -294,14 +304,10 @@ def main(argv=None):
     parser.add_argument("--out", default="model.params", help="parameter file, in the run folder")
     args = parser.parse_args(argv)
     try:
-        folder, header, netlist, vdd = environment()
-        found = block_parameters(folder / "blocks", header, netlist, vdd)
-        write_params(folder / args.out, found)
+        corner_parameters(*environment(), out=args.out)
     except (SimulationError, BadWaveform, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

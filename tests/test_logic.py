@@ -9,7 +9,7 @@ from measure import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 COPIED = [
-    "measure/__init__.py", "measure/logic.py", "model/__init__.py", "model/simulate.py", "model/dsm_model.sv",
+    "measure/__init__.py", "measure/logic.py", "model/__init__.py", "model/noise.py", "model/simulate.py", "model/dsm_model.sv",
     "rtl/dsm_ctrl.sv", "rtl/dsm_ctrl_tb.sv", "rtl/dsm_ctrl_reset_tb.sv", "tests/cases/model_nominal.params",
 ]
 

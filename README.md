@@ -104,12 +104,17 @@ The model testbench runs the block simulations of each corner (about 40 s),
 writes the model's parameters, and runs the model under Verilator for the
 specification's tone (under a second). `make linearity` (outside CI) sweeps
 the model's density over 0 to 2 uA in 101 steps and its SNDR over tone
-amplitude at tt, slow and fast; doc/linearity.rst has the record. The worst
-density error there is 0.67 %FS over the 300-clock window and 0.53 %FS over
-16384 clocks (fast), almost all of it the offset of the photodiode shunt and
-the gain of DAC1's 1.9958 uA.
+amplitude at tt, slow and fast; doc/linearity.rst has the record, run at
+commit 10397c1, whose circuits are those of the CI run above (model, with
+parameters from schematic block simulations and the extracted DAC core). The
+worst density error there is 0.67 %FS over the 300-clock window and 0.53 %FS
+over 16384 clocks (fast), almost all of it the offset of the photodiode shunt
+and the gain of DAC1's 1.9958 uA.
 
-![Model output spectrum at tt](doc/model_spectrum.png)
+The model's output spectrum at fast, the worst corner for SNDR, from the
+model testbench of the CI run above (model, 84.0 dB):
+
+![Model output spectrum at fast](doc/model_spectrum.png)
 
 ### Noise contributions
 
