@@ -384,8 +384,8 @@ A slip in R12 does not fail SNDR
 --------------------------------
 
 The planted circuit fault for the model was first to be R12 drawn with half
-its segments. The model, with the block parameters at tt and only R12 (and
-its leak) changed, gave 81.1 dB with R12 halved and 81.2 dB with R12 doubled,
+its segments. The model, run by hand with the block parameters of the model
+testbench at tt (first switch sizes) and only R12 (and its leak) changed, gave 81.1 dB with R12 halved and 81.2 dB with R12 doubled,
 against 81.6 dB: the loop stays bounded from K = 1.0 to 4.0, and x2 then
 swings to -0.55 V, still inside OTA2's range. Only a quarter of R12 (61 dB),
 one C1 unit of six (27 dB) or a missing DAC2 (54 dB) failed the row. The
