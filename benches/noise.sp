@@ -24,7 +24,10 @@ print x1_mv x2_mv dac_ua vcm_v
 
 * The estimate stands only on a balanced operating point with the DAC at its current.
 if abs(x1_mv) < 100 & abs(x2_mv) < 100 & abs(dac_ua - 2) < 0.1
-  noise v(x1) iph dec 20 10 1k 1
+  * ngspice integrates between grid points, and on the integrator's steep
+  * transfer a coarse grid reads high: 43.46 pA at 20 points a decade against
+  * 40.98 pA at 1000 and 40.96 pA at 5000 (fast).
+  noise v(x1) iph dec 1000 10 1k 1
   setplot noise2
   let in_pa = 1e12 * inoise_total
   print in_pa

@@ -42,10 +42,13 @@ def spectrum_dbfs(samples):
 
 
 def plot_spectrum(folder, out):
-    """Output spectrum of one model run folder (OUT/spec/model/CORNER, holding bits.txt)."""
+    """Output spectrum of the lowest of the eight seeds in one model run folder (OUT/spec/model/CORNER)."""
     folder = Path(folder)
-    samples = sndr.read_bits(folder / "bits.txt", bench.TONE_SETTLING, bench.TONE_CLOCKS)
-    result = sndr.figures(samples, sndr.CLOCK_HZ, bench.TONE_HZ, bench.BAND_HZ)
+    runs = []
+    for seed in bench.NOISE_SEEDS:
+        samples = sndr.read_bits(folder / f"bits_{seed}.txt", bench.TONE_SETTLING, bench.TONE_CLOCKS)
+        runs.append((sndr.figures(samples, sndr.CLOCK_HZ, bench.TONE_HZ, bench.BAND_HZ), seed, samples))
+    result, seed, samples = min(runs, key=lambda run: run[0]["sndr_db"])
     level = spectrum_dbfs(samples)
     frequency = np.arange(level.size) * sndr.CLOCK_HZ / samples.size
 
@@ -62,7 +65,8 @@ def plot_spectrum(folder, out):
     return (f"Output spectrum of the model at {folder.name} ({shown(folder)}), a {bench.TONE_PEAK_A * 1e6:g} uA peak "
             f"tone at {bench.TONE_HZ} Hz on {bench.TONE_DC_A * 1e6:g} uA. The {bench.TONE_CLOCKS} clocks after "
             f"{bench.TONE_SETTLING} settling clocks are taken with a 4-term Blackman-Harris window, and the shaded "
-            f"band gives an SNDR of {result['sndr_db']:.1f} dB.")
+            f"band gives an SNDR of {result['sndr_db']:.1f} dB. The noise seed is {seed}, the lowest of the "
+            f"testbench's {len(bench.NOISE_SEEDS)}.")
 
 
 # DAC current against the virtual ground

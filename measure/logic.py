@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from model import noise
+from model import noise, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_nominal.params"
@@ -80,7 +80,10 @@ def run(work):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     noise = write_noise(work / "noise.txt", PARAMS, NOISE_LINES, NOISE_SEED)
-    plusargs = [f"+params={PARAMS}", f"+noise={noise}", *(f"+{name}={value!r}" for name, value in TONE.items())]
+    try:
+        plusargs = [*simulate.plusargs(PARAMS, **TONE), f"+noise={noise}"]
+    except simulate.ModelError as error:
+        raise LogicError(str(error)) from error
 
     bench = icarus(BENCH_SOURCES, work, "dsm_ctrl_tb", plusargs)
     reset = icarus(RESET_SOURCES, work, "dsm_ctrl_reset_tb")

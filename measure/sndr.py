@@ -133,6 +133,35 @@ def figures(samples, clock_hz=CLOCK_HZ, tone_hz=TONE_HZ, band=BAND_HZ):
     return result
 
 
+def over_seeds(results):
+    """Lowest SNDR, power-mean SNDR and worst harmonic (dB below the tone) of one tone run per noise seed.
+
+    The power mean is the SNDR of the mean (noise + distortion) to signal ratio
+    over the seeds. The harmonic figure is left out when no run has a harmonic in band.
+    """
+    if not results:
+        raise BadWaveform("no seed gave a result")
+    ratios = []
+    harmonics = []
+    for number, result in enumerate(results, start=1):
+        try:
+            value = float(result["sndr_db"])
+        except (KeyError, TypeError, ValueError):
+            raise BadWaveform(f"run {number} has no SNDR") from None
+        if not math.isfinite(value):
+            raise BadWaveform(f"run {number} has an SNDR that is not finite")
+        ratios.append(10 ** (-value / 10))
+        if result.get("worst_harmonic_dbc") is not None:
+            harmonics.append(-float(result["worst_harmonic_dbc"]))
+    summary = {
+        "lowest_db": min(-10 * math.log10(ratio) for ratio in ratios),
+        "mean_db": -10 * math.log10(sum(ratios) / len(ratios)),
+    }
+    if harmonics:
+        summary["harmonic_db"] = min(harmonics)
+    return summary
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bits", help="file holding one output bit (0 or 1) per clock")

@@ -20,7 +20,11 @@ TONE_HZ = 101.5625
 TONE_CLOCKS = 65536
 TONE_SETTLING = 1024
 BAND_HZ = (10, 1000)
-NOISE_SEED = 1
+
+# One seed is one draw of the circuit and shot noise, and the SNDR spreads by
+# about 0.7 dB over seeds, so every corner runs these eight and the row takes
+# the lowest. They are the first eight, not a chosen set.
+NOISE_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 
 AGREEMENT_INPUTS_A = (0.2e-6, 1.0e-6, 1.8e-6)
 
@@ -43,22 +47,46 @@ def deck_value(deck, name):
     return spice_number(values[0])
 
 
-def tone(folder, header, netlist, vdd):
-    parameter_file, found = params.corner_parameters(folder, header, netlist, vdd)
+def tone_run(binary, parameter_file, found, folder, seed):
+    """Figures of the specification's tone for one noise seed, and the model's state ranges."""
     clocks = TONE_SETTLING + TONE_CLOCKS
-    noise_file = folder / "noise.txt"
-    noise.write_sequence(noise_file, found["noise_white_a2_per_hz"], found["noise_flicker_a2"], clocks, found["period_s"], NOISE_SEED)
-    binary = simulate.compile_model(folder / "verilator")
+    noise_file = folder / f"noise_{seed}.txt"
+    noise.write_sequence(noise_file, found["noise_white_a2_per_hz"], found["noise_flicker_a2"], clocks, found["period_s"], seed)
     bits, ranges = simulate.run_detailed(
-        binary, parameter_file, noise_file, folder / "bits.txt",
+        binary, parameter_file, noise_file, folder / f"bits_{seed}.txt",
         iin_dc_a=TONE_DC_A, iin_peak_a=TONE_PEAK_A, iin_hz=TONE_HZ, clocks=clocks,
         clock_delay_s=found["period_s"] / 2, release_s=found["period_s"],
     )
+    samples = [2 * bit - 1 for bit in bits[TONE_SETTLING:]]
+    return sndr.figures(samples, 1 / found["period_s"], TONE_HZ, BAND_HZ), ranges
+
+
+def tone(folder, header, netlist, vdd):
+    parameter_file, found = params.corner_parameters(folder, header, netlist, vdd)
+    binary = simulate.compile_model(folder / "verilator")
+    results, ranges = [], {}
+    for seed in NOISE_SEEDS:
+        result, seed_ranges = tone_run(binary, parameter_file, found, folder, seed)
+        results.append(result)
+        for name, value in seed_ranges.items():
+            pick = min if name.endswith("_min_v") else max
+            ranges[name] = pick(ranges.get(name, value), value)
+    summary = sndr.over_seeds(results)
+
+    lines = [f"seed {seed}: sndr_db = {result['sndr_db']:.3f}, worst harmonic {result.get('worst_harmonic', '-')} "
+             f"at {result.get('worst_harmonic_dbc', float('nan')):.2f} dBc" for seed, result in zip(NOISE_SEEDS, results)]
+    lines += [f"{name} = {value:.3f}" for name, value in summary.items()]
+    (folder / "sndr.txt").write_text("\n".join(lines) + "\n")
+
     for name, value in ranges.items():
         print(f"{name} = {value:.6g}")
-    samples = [2 * bit - 1 for bit in bits[TONE_SETTLING:]]
-    for name, value in sndr.figures(samples, 1 / found["period_s"], TONE_HZ, BAND_HZ).items():
-        print(f"{name} = {value:.6g}")
+    for seed, result in zip(NOISE_SEEDS, results):
+        print(f"sndr_seed{seed}_db = {result['sndr_db']:.4f}")
+    print(f"sndr_db = {summary['lowest_db']:.4f}")
+    print(f"sndr_mean_db = {summary['mean_db']:.4f}")
+    if "harmonic_db" not in summary:
+        raise ValueError("no harmonic of the tone falls in the band")
+    print(f"harmonic_db = {summary['harmonic_db']:.4f}")
 
 
 def transistor_density(folder, header, netlist, vdd, iin):

@@ -17,30 +17,16 @@ module dsm_harness;
 
   dsm_model model (.clk(clk), .rst_n(rst_n), .q(q));
 
-  function automatic int count_from(input string text);
-    int value;
-    value = 0;
-    if (text.len() == 0 || text.len() > 9)
-      $fatal(1, "dsm_harness: +clocks=%s is not a count", text);
-    for (int k = 0; k < text.len(); k++)
-      if (!model.is_digit(text[k]))
-        $fatal(1, "dsm_harness: +clocks=%s is not a count", text);
-    void'($sscanf(text, "%d", value));
-    return value;
-  endfunction
-
   // plusargs
   initial begin
-    string text;
     real offset_ns;
     real phase_ns;
     wait (model.loaded);
     period_ns = model.period_s * 1e9;
     clock_delay_ns = model.plusarg_real("clock_delay_s") * 1e9;
     release_ns = model.plusarg_real("release_s") * 1e9;
-    if (!$value$plusargs("clocks=%s", text))
+    if (!$value$plusargs("clocks=%d", clocks))
       $fatal(1, "dsm_harness: +clocks= is missing");
-    clocks = count_from(text);
     if (clocks < 1)
       $fatal(1, "dsm_harness: +clocks= must be at least 1");
     if (!$value$plusargs("bits=%s", bits_path))

@@ -4,8 +4,10 @@
 // integrator outputs held as v1 = x1 - vcm and v2 = x2 - vcm. At every rising
 // clock edge it first integrates the interval since the previous edge with the
 // bit that held over it, in explicit Euler sub-steps, and then decides the new
-// bit from v2. Circuit values come from +params, the input from plusargs and the
-// noise of each clock from +noise, and anything missing or garbled is fatal.
+// bit from v2. Circuit values and the input come from one plusarg each, written
+// by the testbench from a corner's parameter file, and the noise of each clock
+// from the +noise file; a missing value or a short noise file is fatal.
+
 module dsm_model (
   input  logic clk,
   input  logic rst_n,
@@ -16,10 +18,6 @@ module dsm_model (
   localparam real ELECTRON_CHARGE = 1.602176634e-19;
   localparam real PI = 3.14159265358979323846;
   localparam real Q_DELAY_NS = 5.0;
-
-  localparam int PARAMETER_COUNT = 27;
-  string parameter_names;
-  string generator_names;
 
   // circuit
   real period_s, vdd_v, vcm_v, photodiode_shunt_ohm;
@@ -32,11 +30,6 @@ module dsm_model (
 
   // input
   real iin_dc_a, iin_peak_a, iin_hz;
-
-  // parameter file
-  string parameter_path;
-  real   parameter_values [PARAMETER_COUNT];
-  bit    parameter_seen [PARAMETER_COUNT];
 
   // noise file
   string noise_path;
@@ -55,204 +48,24 @@ module dsm_model (
   real    v1_low, v1_high, v2_low, v2_high;
   longint substeps, clipped_substeps;
 
-  // text parsing
-
-  // Icarus reads "\r" as a plain r, so the control characters go by code.
-  function automatic bit is_space(input byte character);
-    return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
-  endfunction
-
-  function automatic bit is_digit(input byte character);
-    return character >= "0" && character <= "9";
-  endfunction
-
-  function automatic string without_comment(input string line);
-    for (int k = 0; k < line.len(); k++)
-      if (line[k] == "#")
-        return line.substr(0, k - 1);
-    return line;
-  endfunction
-
-  task automatic next_word(input string line, inout int position, output string word);
-    int start;
-    while (position < line.len() && is_space(line[position]))
-      position++;
-    start = position;
-    while (position < line.len() && !is_space(line[position]))
-      position++;
-    word = line.substr(start, position - 1);
-  endtask
-
-  // sign, digits with an optional point, optional exponent
-  function automatic bit is_number(input string word);
-    int k;
-    int digits;
-    int exponent_digits;
-    k = 0;
-    digits = 0;
-    if (k < word.len() && (word[k] == "+" || word[k] == "-"))
-      k++;
-    while (k < word.len() && is_digit(word[k])) begin
-      k++;
-      digits++;
-    end
-    if (k < word.len() && word[k] == ".") begin
-      k++;
-      while (k < word.len() && is_digit(word[k])) begin
-        k++;
-        digits++;
-      end
-    end
-    if (digits == 0)
-      return 1'b0;
-    if (k < word.len() && (word[k] == "e" || word[k] == "E")) begin
-      k++;
-      exponent_digits = 0;
-      if (k < word.len() && (word[k] == "+" || word[k] == "-"))
-        k++;
-      while (k < word.len() && is_digit(word[k])) begin
-        k++;
-        exponent_digits++;
-      end
-      if (exponent_digits == 0)
-        return 1'b0;
-    end
-    return k == word.len();
-  endfunction
-
-  function automatic real number_from(input string word, input string what);
+  // also used by dsm_harness for its own plusargs
+  function automatic real plusarg_real(input string name);
     real value;
-    if (!is_number(word))
-      $fatal(1, "dsm_model: %s: '%s' is not a number", what, word);
-    void'($sscanf(word, "%f", value));
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "dsm_model: +%s= is missing", name);
     return value;
   endfunction
 
-  // position of name among the words of list, or -1
-  function automatic int index_in(input string list, input string name);
-    int count;
-    int start;
-    string names;
-    names = list;
-    count = 0;
-    start = 0;
-    for (int k = 0; k <= names.len(); k++)
-      if (k == names.len() || names[k] == " ") begin
-        if (k > start && names.substr(start, k - 1) == name)
-          return count;
-        count++;
-        start = k + 1;
-      end
-    return -1;
-  endfunction
-
-  // also used by dsm_harness for its own plusargs
-  function automatic real plusarg_real(input string name);
-    string text;
-    if (!$value$plusargs({name, "=%s"}, text))
-      $fatal(1, "dsm_model: +%s= is missing", name);
-    return number_from(text, {"+", name});
-  endfunction
-
-  // parameters
-  task automatic load_parameters(input string path);
-    int    file;
-    int    line_number;
-    int    position;
-    int    index;
-    int    equals;
-    string line;
-    string left;
-    string right;
-    string name;
-    string value_word;
-    string extra;
-    string where;
-    file = $fopen(path, "r");
-    if (file == 0)
-      $fatal(1, "dsm_model: cannot open parameter file %s", path);
-    line_number = 0;
-    while ($fgets(line, file) > 0) begin
-      line_number++;
-      $sformat(where, "%s line %0d", path, line_number);
-      line = without_comment(line);
-      position = 0;
-      next_word(line, position, extra);
-      if (extra == "")
-        continue;
-
-      equals = -1;
-      for (int k = 0; k < line.len() && equals < 0; k++)
-        if (line[k] == "=")
-          equals = k;
-      if (equals < 0)
-        $fatal(1, "dsm_model: %s: no '=' in '%s'", where, line);
-      left = line.substr(0, equals - 1);
-      right = line.substr(equals + 1, line.len() - 1);
-
-      position = 0;
-      next_word(left, position, name);
-      next_word(left, position, extra);
-      if (name == "" || extra != "")
-        $fatal(1, "dsm_model: %s: the name must be one word", where);
-      position = 0;
-      next_word(right, position, value_word);
-      next_word(right, position, extra);
-      if (extra != "")
-        $fatal(1, "dsm_model: %s: text after the value of %s", where, name);
-
-      if (index_in(generator_names, name) >= 0) begin
-        void'(number_from(value_word, where));
-        continue;
-      end
-      index = index_in(parameter_names, name);
-      if (index < 0)
-        $fatal(1, "dsm_model: %s: unknown parameter %s", where, name);
-      if (parameter_seen[index])
-        $fatal(1, "dsm_model: %s: %s is given twice", where, name);
-      parameter_values[index] = number_from(value_word, where);
-      parameter_seen[index] = 1'b1;
-    end
-    $fclose(file);
-  endtask
-
-  function automatic real value_of(input string name);
-    int index;
-    index = index_in(parameter_names, name);
-    if (index < 0)
-      $fatal(1, "dsm_model: no parameter is called %s", name);
-    if (!parameter_seen[index])
-      $fatal(1, "dsm_model: %s is missing from %s", name, parameter_path);
-    return parameter_values[index];
-  endfunction
-
-  // noise of one clock
+  // noise of one clock, blank and comment lines skipped
   task automatic read_noise();
-    int    position;
     string line;
-    string word;
-    string where;
-    real   values [3];
     do begin
       if ($fgets(line, noise_file) == 0)
         $fatal(1, "dsm_model: noise file %s ends after %0d lines", noise_path, noise_line);
       noise_line++;
-      line = without_comment(line);
-      position = 0;
-      next_word(line, position, word);
-    end while (word == "");
-    $sformat(where, "%s line %0d", noise_path, noise_line);
-    for (int k = 0; k < 3; k++) begin
-      if (word == "")
-        $fatal(1, "dsm_model: %s: three numbers are needed", where);
-      values[k] = number_from(word, where);
-      next_word(line, position, word);
-    end
-    if (word != "")
-      $fatal(1, "dsm_model: %s: more than three numbers", where);
-    circuit_noise_a = values[0];
-    shot_unit = values[1];
-    comparator_unit = values[2];
+    end while (line.len() == 0 || line[0] == "#" || line[0] == 8'd10);
+    if ($sscanf(line, "%f %f %f", circuit_noise_a, shot_unit, comparator_unit) != 3)
+      $fatal(1, "dsm_model: %s line %0d does not hold three numbers", noise_path, noise_line);
   endtask
 
   // setup
@@ -271,49 +84,34 @@ module dsm_model (
     substeps = 0;
     clipped_substeps = 0;
     noise_line = 0;
-    for (int k = 0; k < PARAMETER_COUNT; k++)
-      parameter_seen[k] = 1'b0;
-    parameter_names = {
-      "period_s vdd_v vcm_v photodiode_shunt_ohm ",
-      "c1_f g1_s r12_ohm c2_f g2_s ",
-      "x1_min_v x1_max_v x2_min_v x2_max_v ",
-      "dac1_on_a dac1_off_a dac2_on_a dac2_off_a centre_q1_a centre_q0_a ",
-      "edge_small_v edge_large_v rise_small_c fall_small_c rise_large_c fall_large_c ",
-      "cmp_offset_v cmp_noise_v"
-    };
-    // read by the noise-sequence generator only
-    generator_names = "noise_white_a2_per_hz noise_flicker_a2";
 
-    if (!$value$plusargs("params=%s", parameter_path))
-      $fatal(1, "dsm_model: +params= is missing");
-    load_parameters(parameter_path);
-    period_s = value_of("period_s");
-    vdd_v = value_of("vdd_v");
-    vcm_v = value_of("vcm_v");
-    photodiode_shunt_ohm = value_of("photodiode_shunt_ohm");
-    c1_f = value_of("c1_f");
-    g1_s = value_of("g1_s");
-    r12_ohm = value_of("r12_ohm");
-    c2_f = value_of("c2_f");
-    g2_s = value_of("g2_s");
-    x1_min_v = value_of("x1_min_v");
-    x1_max_v = value_of("x1_max_v");
-    x2_min_v = value_of("x2_min_v");
-    x2_max_v = value_of("x2_max_v");
-    dac1_on_a = value_of("dac1_on_a");
-    dac1_off_a = value_of("dac1_off_a");
-    dac2_on_a = value_of("dac2_on_a");
-    dac2_off_a = value_of("dac2_off_a");
-    centre_q1_a = value_of("centre_q1_a");
-    centre_q0_a = value_of("centre_q0_a");
-    edge_small_v = value_of("edge_small_v");
-    edge_large_v = value_of("edge_large_v");
-    rise_small_c = value_of("rise_small_c");
-    fall_small_c = value_of("fall_small_c");
-    rise_large_c = value_of("rise_large_c");
-    fall_large_c = value_of("fall_large_c");
-    cmp_offset_v = value_of("cmp_offset_v");
-    cmp_noise_v = value_of("cmp_noise_v");
+    period_s = plusarg_real("period_s");
+    vdd_v = plusarg_real("vdd_v");
+    vcm_v = plusarg_real("vcm_v");
+    photodiode_shunt_ohm = plusarg_real("photodiode_shunt_ohm");
+    c1_f = plusarg_real("c1_f");
+    g1_s = plusarg_real("g1_s");
+    r12_ohm = plusarg_real("r12_ohm");
+    c2_f = plusarg_real("c2_f");
+    g2_s = plusarg_real("g2_s");
+    x1_min_v = plusarg_real("x1_min_v");
+    x1_max_v = plusarg_real("x1_max_v");
+    x2_min_v = plusarg_real("x2_min_v");
+    x2_max_v = plusarg_real("x2_max_v");
+    dac1_on_a = plusarg_real("dac1_on_a");
+    dac1_off_a = plusarg_real("dac1_off_a");
+    dac2_on_a = plusarg_real("dac2_on_a");
+    dac2_off_a = plusarg_real("dac2_off_a");
+    centre_q1_a = plusarg_real("centre_q1_a");
+    centre_q0_a = plusarg_real("centre_q0_a");
+    edge_small_v = plusarg_real("edge_small_v");
+    edge_large_v = plusarg_real("edge_large_v");
+    rise_small_c = plusarg_real("rise_small_c");
+    fall_small_c = plusarg_real("fall_small_c");
+    rise_large_c = plusarg_real("rise_large_c");
+    fall_large_c = plusarg_real("fall_large_c");
+    cmp_offset_v = plusarg_real("cmp_offset_v");
+    cmp_noise_v = plusarg_real("cmp_noise_v");
 
     if (period_s <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0 || r12_ohm <= 0.0 || photodiode_shunt_ohm <= 0.0)
       $fatal(1, "dsm_model: period_s, c1_f, c2_f, r12_ohm and photodiode_shunt_ohm must be positive");

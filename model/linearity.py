@@ -18,7 +18,6 @@ PROCESSES = 2
 # DC sweep, 0 to 2 uA in 0.02 uA steps
 STEPS = 101
 STEP_A = 0.02e-6
-DC_SEED_BASE = 1000
 WINDOWS = {
     "short": (density.SETTLING_CLOCKS, density.COUNTED_CLOCKS),
     "long": (1024, 16384),
@@ -34,15 +33,15 @@ REPORTED_PEAK_UA = 0.9
 # output limit is taken as clipped.
 CLIP_TOLERANCE_V = 1e-6
 
+STATE_FIELDS = ("v1_min_v", "v1_max_v", "v2_min_v", "v2_max_v", "clipped_substeps", "overload")
 DENSITY_FIELDS = (
-    "iin_ua", "seed", "short_density", "short_error_pct", "long_density", "long_error_pct",
-    "v2_min_v", "v2_max_v", "clipped_substeps", "overload",
+    "iin_ua", "seed", "short_density", "short_error_pct", "long_density", "long_error_pct", *STATE_FIELDS,
 )
 SNDR_FIELDS = (
     "peak_ua", "amplitude_dbfs", "seed", "sndr_db", "signal_dbfs", "noise_dbfs",
-    "worst_harmonic", "worst_harmonic_dbc", "v2_min_v", "v2_max_v", "clipped_substeps", "overload", "failure",
+    "worst_harmonic", "worst_harmonic_dbc", *STATE_FIELDS, "failure",
 )
-NEEDED = ("period_s", "x2_min_v", "x2_max_v", "noise_white_a2_per_hz", "noise_flicker_a2")
+NEEDED = ("period_s", "x1_min_v", "x1_max_v", "x2_min_v", "x2_max_v", "noise_white_a2_per_hz", "noise_flicker_a2")
 SNDR_FIGURES = ("sndr_db", "signal_dbfs", "noise_dbfs", "worst_harmonic", "worst_harmonic_dbc")
 
 
@@ -51,24 +50,22 @@ class BadRecord(ValueError):
 
 
 def overload(ranges, found):
-    """1 when x2 reached one of its output limits during the run."""
-    return int(ranges["v2_min_v"] <= found["x2_min_v"] + CLIP_TOLERANCE_V
-               or ranges["v2_max_v"] >= found["x2_max_v"] - CLIP_TOLERANCE_V)
+    """1 when x1 or x2 reached one of its output limits during the run."""
+    return int(any(ranges[f"v{k}_min_v"] <= found[f"x{k}_min_v"] + CLIP_TOLERANCE_V
+                   or ranges[f"v{k}_max_v"] >= found[f"x{k}_max_v"] - CLIP_TOLERANCE_V for k in (1, 2)))
 
 
 def state_columns(ranges, found):
-    return {
-        "v2_min_v": f"{ranges['v2_min_v']:.6e}",
-        "v2_max_v": f"{ranges['v2_max_v']:.6e}",
-        "clipped_substeps": str(int(ranges["clipped_substeps"])),
-        "overload": str(overload(ranges, found)),
-    }
+    columns = {name: f"{ranges[name]:.6e}" for name in ("v1_min_v", "v1_max_v", "v2_min_v", "v2_max_v")}
+    columns["clipped_substeps"] = str(int(ranges["clipped_substeps"]))
+    columns["overload"] = str(overload(ranges, found))
+    return columns
 
 
 def dc_point(binary, parameter_file, found, folder, step, clock_delay, release):
     """One DC input, both windows taken from one run."""
     iin = step * STEP_A
-    seed = DC_SEED_BASE + step
+    seed = bench.NOISE_SEEDS[step % len(bench.NOISE_SEEDS)]
     clocks = max(settling + counted for settling, counted in WINDOWS.values())
     noise_file = folder / f"noise_{step:03d}.txt"
     noise.write_sequence(noise_file, found["noise_white_a2_per_hz"], found["noise_flicker_a2"], clocks, found["period_s"], seed)
@@ -88,20 +85,20 @@ def dc_point(binary, parameter_file, found, folder, step, clock_delay, release):
     return row
 
 
-def tone_point(binary, parameter_file, found, folder, index, peak):
-    """One tone amplitude; a measurement that fails is kept with its message."""
+def tone_point(binary, parameter_file, found, folder, index, peak, seed):
+    """One tone amplitude and noise seed; a measurement that fails is kept with its message."""
     clocks = bench.TONE_SETTLING + bench.TONE_CLOCKS
-    noise_file = folder / f"noise_{index:02d}.txt"
-    noise.write_sequence(noise_file, found["noise_white_a2_per_hz"], found["noise_flicker_a2"], clocks, found["period_s"], bench.NOISE_SEED)
+    noise_file = folder / f"noise_{index:02d}_{seed}.txt"
+    noise.write_sequence(noise_file, found["noise_white_a2_per_hz"], found["noise_flicker_a2"], clocks, found["period_s"], seed)
     bits, ranges = simulate.run_detailed(
-        binary, parameter_file, noise_file, folder / f"point_{index:02d}.txt",
+        binary, parameter_file, noise_file, folder / f"point_{index:02d}_{seed}.txt",
         iin_dc_a=bench.TONE_DC_A, iin_peak_a=peak, iin_hz=bench.TONE_HZ, clocks=clocks,
         clock_delay_s=found["period_s"] / 2, release_s=found["period_s"],
     )
     noise_file.unlink()
 
     row = {name: "" for name in SNDR_FIELDS}
-    row.update(peak_ua=f"{peak * 1e6:.6g}", amplitude_dbfs=f"{20 * math.log10(peak / 1e-6):.3f}", seed=str(bench.NOISE_SEED))
+    row.update(peak_ua=f"{peak * 1e6:.6g}", amplitude_dbfs=f"{20 * math.log10(peak / 1e-6):.3f}", seed=str(seed))
     row.update(state_columns(ranges, found))
     samples = [2 * bit - 1 for bit in bits[bench.TONE_SETTLING:]]
     try:
@@ -182,7 +179,7 @@ def read_sndr(path):
     """Rows of sndr.csv; a failed point has a failure message and no figures."""
     rows = []
     for row in read_rows(path, SNDR_FIELDS):
-        values = {name: number(path, row, name) for name in ("peak_ua", "amplitude_dbfs", "seed", "v2_min_v", "v2_max_v", "clipped_substeps")}
+        values = {name: number(path, row, name) for name in ("peak_ua", "amplitude_dbfs", "seed", *STATE_FIELDS[:-1])}
         values["overload"] = flag(path, row, "overload")
         values["failure"] = row["failure"].strip()
         for name in SNDR_FIGURES:
@@ -205,26 +202,68 @@ def worst_error(rows, window, judged=JUDGED_UA):
     return abs(worst[f"{window}_error_pct"]), worst["iin_ua"]
 
 
+def unclipped_range(rows):
+    """(lowest, highest) input in uA of the run of inputs around mid-scale in which neither integrator clipped."""
+    middle = min(range(len(rows)), key=lambda index: abs(rows[index]["iin_ua"] - 1.0))
+    if rows[middle]["overload"]:
+        raise BadRecord(f"an integrator clipped at {rows[middle]['iin_ua']:g} uA, mid-scale")
+    low = high = middle
+    while low > 0 and not rows[low - 1]["overload"]:
+        low -= 1
+    while high < len(rows) - 1 and not rows[high + 1]["overload"]:
+        high += 1
+    return rows[low]["iin_ua"], rows[high]["iin_ua"]
+
+
+def by_amplitude(sndr_rows):
+    """One point per tone amplitude over its seeds: lowest and power-mean SNDR, or the failures of its seeds."""
+    points = {}
+    for row in sndr_rows:
+        points.setdefault(row["peak_ua"], []).append(row)
+    summaries = []
+    for peak, rows in points.items():
+        seeds = [row["seed"] for row in rows]
+        if len(set(seeds)) != len(seeds):
+            raise BadRecord(f"the tone point at {peak:g} uA repeats a seed")
+        point = {"peak_ua": peak, "amplitude_dbfs": rows[0]["amplitude_dbfs"], "seeds": len(rows),
+                 "overload": any(row["overload"] for row in rows),
+                 "failure": "; ".join(f"seed {row['seed']:g}: {row['failure']}" for row in rows if row["failure"])}
+        if not point["failure"]:
+            spread = sndr.over_seeds(rows)
+            point.update(lowest_db=spread["lowest_db"], mean_db=spread["mean_db"])
+        summaries.append(point)
+    return summaries
+
+
 def summary(density_rows, sndr_rows):
     """The figures printed at the end of a run and shown in the record."""
     figures = {}
     for window in WINDOWS:
         figures[f"density_error_{window}_pct"], figures[f"density_error_{window}_at_ua"] = worst_error(density_rows, window)
     figures["overloaded_inputs"] = sum(row["overload"] for row in density_rows)
+    low, high = unclipped_range(density_rows)
+    figures["unclipped_low_ua"], figures["unclipped_high_ua"] = low, high
+    beyond = [row for row in density_rows if not low - 1e-9 <= row["iin_ua"] <= high + 1e-9]
+    if beyond:
+        worst = max(beyond, key=lambda row: abs(row["short_error_pct"]))
+        figures["beyond_error_short_pct"] = abs(worst["short_error_pct"])
+        figures["beyond_error_short_at_ua"] = worst["iin_ua"]
 
-    measured = [row for row in sndr_rows if not row["failure"]]
+    points = by_amplitude(sndr_rows)
+    measured = [point for point in points if not point["failure"]]
     if not measured:
         raise BadRecord("every tone point failed")
-    best = max(measured, key=lambda row: row["sndr_db"])
-    figures["peak_sndr_db"] = best["sndr_db"]
+    best = max(measured, key=lambda point: point["mean_db"])
+    figures["peak_sndr_db"] = best["mean_db"]
     figures["peak_sndr_at_ua"] = best["peak_ua"]
-    reported = [row for row in sndr_rows if abs(row["peak_ua"] - REPORTED_PEAK_UA) < 1e-9]
+    reported = [point for point in points if abs(point["peak_ua"] - REPORTED_PEAK_UA) < 1e-9]
     if len(reported) != 1:
         raise BadRecord(f"{len(reported)} tone points at {REPORTED_PEAK_UA} uA peak, not one")
     if reported[0]["failure"]:
         raise BadRecord(f"the tone point at {REPORTED_PEAK_UA} uA peak failed: {reported[0]['failure']}")
-    figures["sndr_0p9ua_db"] = reported[0]["sndr_db"]
-    figures["failed_tone_points"] = len(sndr_rows) - len(measured)
+    figures["sndr_0p9ua_db"] = reported[0]["lowest_db"]
+    figures["sndr_0p9ua_mean_db"] = reported[0]["mean_db"]
+    figures["failed_tone_points"] = len(points) - len(measured)
     return figures
 
 
@@ -252,7 +291,8 @@ def sweep(folder, parameter_file, found, corner):
 
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         dc_rows = gather([pool.submit(dc_point, binary, parameter_file, found, dc_folder, step, clock_delay, release) for step in range(STEPS)])
-        tone_rows = gather([pool.submit(tone_point, binary, parameter_file, found, tone_folder, index, peak) for index, peak in enumerate(PEAKS_A)])
+        tone_rows = gather([pool.submit(tone_point, binary, parameter_file, found, tone_folder, index, peak, seed)
+                            for index, peak in enumerate(PEAKS_A) for seed in bench.NOISE_SEEDS])
 
     write_rows(folder / "linearity.csv", DENSITY_FIELDS, dc_rows, corner)
     write_rows(folder / "sndr.csv", SNDR_FIELDS, tone_rows, corner)

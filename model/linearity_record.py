@@ -185,9 +185,14 @@ def listed(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def overloaded(run):
-    inputs = [f"{row['iin_ua']:.2f}" for row in run.density if row["overload"]]
-    return ", ".join(inputs) if inputs else "none"
+def unclipped(run):
+    return f"{run.figures['unclipped_low_ua']:.2f} to {run.figures['unclipped_high_ua']:.2f}"
+
+
+def beyond(run):
+    if "beyond_error_short_pct" not in run.figures:
+        return "none clipped"
+    return f"{run.figures['beyond_error_short_pct']:.3f} at {run.figures['beyond_error_short_at_ua']:.2f} uA"
 
 
 def worst(runs, name, largest=True):
@@ -204,7 +209,7 @@ def page(runs, plot_name):
     short_counted = linearity.WINDOWS["short"][1]
     long_counted = linearity.WINDOWS["long"][1]
     step_ua = linearity.STEP_A * 1e6
-    last_seed = linearity.DC_SEED_BASE + linearity.STEPS - 1
+    seeds = listed(str(seed) for seed in bench.NOISE_SEEDS)
     low, high = linearity.JUDGED_UA
 
     lines = [
@@ -230,9 +235,9 @@ def page(runs, plot_name):
         "Density against a DC input",
         "--------------------------",
         "",
-        f"The input is stepped from 0 to 2 uA in {step_ua:.2f} uA steps. Every step is one run with a noise "
-        f"sequence of its own (model/noise.py, seed {linearity.DC_SEED_BASE} plus the step number, so "
-        f"{linearity.DC_SEED_BASE} to {last_seed}), and both windows below are taken from that run. The error "
+        f"The input is stepped from 0 to 2 uA in {step_ua:.2f} uA steps. Every step is one run, and both "
+        "windows below are taken from that run. The steps take the model testbench's noise seeds "
+        f"({seeds}) in turn, starting with seed {bench.NOISE_SEEDS[0]} at 0 uA. The error "
         "is the density less Iin / 2 uA, in percent of full scale.",
         "",
     ]
@@ -241,8 +246,10 @@ def page(runs, plot_name):
         [[name, settling, counted, f"{100 / counted:.4f}"] for name, (settling, counted) in linearity.WINDOWS.items()],
     )
     lines += [
-        f"The worst error is taken over {low:g} to {high:g} uA. The inputs at which the second integrator "
-        "reached its output limit are listed as overloaded.",
+        f"The worst error is taken over {low:g} to {high:g} uA. An input is clipped when either integrator "
+        "reached its output limit in the model (the OTA's output range from its block simulation). The table "
+        "gives the run of inputs around mid-scale in which neither clipped, and the largest error of the "
+        f"{short_counted} clock window at the inputs outside it.",
         "",
         "Most of the error is a straight line. The photodiode shunt (vdd - vcm across its 100 MOhm) adds a "
         "current to the input, which reads as an offset, and DAC1's on current sets the full scale in place "
@@ -252,11 +259,12 @@ def page(runs, plot_name):
     ]
     lines += table(
         ["Corner", f"Worst, {short_counted} clocks (%FS)", "At (uA)", f"Worst, {long_counted} clocks (%FS)",
-         "At (uA)", "Shunt current (nA)", "DAC1 on current (uA)", "Off the line (%FS)", "Overloaded inputs (uA)"],
+         "At (uA)", "Shunt current (nA)", "DAC1 on current (uA)", "Off the line (%FS)", "Unclipped inputs (uA)",
+         f"Beyond them, {short_counted} clocks (%FS)"],
         [[run.corner, f"{run.figures['density_error_short_pct']:.3f}", f"{run.figures['density_error_short_at_ua']:.2f}",
           f"{run.figures['density_error_long_pct']:.3f}", f"{run.figures['density_error_long_at_ua']:.2f}",
           f"{shunt_a(run.parameters) * 1e9:.2f}", f"{run.parameters['dac1_on_a'] * 1e6:.4f}",
-          f"{off_line_pct(run):.3f}", overloaded(run)] for run in runs],
+          f"{off_line_pct(run):.3f}", unclipped(run), beyond(run)] for run in runs],
     )
     short_worst = worst(runs, "density_error_short_pct")
     long_worst = worst(runs, "density_error_long_pct")
@@ -285,28 +293,30 @@ def page(runs, plot_name):
         "---------------------------",
         "",
         f"The tone is placed at {bench.TONE_HZ} Hz on {bench.TONE_DC_A * 1e6:g} uA, and 0 dBFS is a 1 uA peak. "
-        f"Every run has {bench.TONE_SETTLING} settling clocks and {bench.TONE_CLOCKS} counted clocks with the noise "
-        f"sequence of seed {bench.NOISE_SEED}, as in the model testbench, so the 0.9 uA point repeats that "
-        f"testbench's SNDR figure. The SNDR is measured by measure/sndr.py over {bench.BAND_HZ[0]} Hz to {bench.BAND_HZ[1]} Hz. "
-        "A point at which the measurement fails is kept with its reason, and (overload) marks a run in which "
-        "the second integrator reached its output limit.",
+        f"Every amplitude is run with the model testbench's {len(bench.NOISE_SEEDS)} noise seeds ({seeds}), each "
+        f"with {bench.TONE_SETTLING} settling clocks and {bench.TONE_CLOCKS} counted clocks, so the 0.9 uA point "
+        f"repeats that testbench's figures. The SNDR is measured by measure/sndr.py over {bench.BAND_HZ[0]} Hz to "
+        f"{bench.BAND_HZ[1]} Hz, and each cell gives the lowest over the seeds and, after the slash, the power mean "
+        "(the SNDR of the mean noise and distortion power). A point at which a seed's measurement fails is kept "
+        "with its reason, and (clipped) marks a point at which either integrator reached its output limit.",
         "",
     ]
-    amplitudes = [point["peak_ua"] for point in runs[0].sndr]
+    points = {run.corner: linearity.by_amplitude(run.sndr) for run in runs}
+    amplitudes = [point["peak_ua"] for point in points[runs[0].corner]]
     for run in runs:
-        if [point["peak_ua"] for point in run.sndr] != amplitudes:
+        if [point["peak_ua"] for point in points[run.corner]] != amplitudes:
             raise BadRecord(f"{run.corner} has not the same tone amplitudes as {runs[0].corner}")
     failures = []
     rows = []
-    for index, point in enumerate(runs[0].sndr):
+    for index, point in enumerate(points[runs[0].corner]):
         row = [f"{point['peak_ua']:.4g}", f"{point['amplitude_dbfs']:.1f}"]
         for run in runs:
-            other = run.sndr[index]
+            other = points[run.corner][index]
             if other["failure"]:
-                failures.append(f"{run.corner} at {point['peak_ua']:.4g} uA: {other['failure']}")
+                failures.append(f"{run.corner} at {point['peak_ua']:.4g} uA, {other['failure']}")
                 row.append("failed")
             else:
-                row.append(f"{other['sndr_db']:.1f}" + (" (overload)" if other["overload"] else ""))
+                row.append(f"{other['lowest_db']:.1f} / {other['mean_db']:.1f}" + (" (clipped)" if other["overload"] else ""))
         rows.append(row)
     lines += table(["Peak (uA)", "Level (dBFS)", *(f"SNDR {run.corner} (dB)" for run in runs)], rows)
     if failures:
@@ -315,8 +325,9 @@ def page(runs, plot_name):
     low_sndr = worst(runs, "sndr_0p9ua_db", largest=False)
     best = max(runs, key=lambda run: run.figures["peak_sndr_db"])
     lines += [
-        f"At 0.9 uA peak the lowest SNDR is {low_sndr.figures['sndr_0p9ua_db']:.1f} dB, at {low_sndr.corner}. "
-        f"The highest SNDR of any point is {best.figures['peak_sndr_db']:.1f} dB, at {best.corner} and "
+        f"At 0.9 uA peak the lowest SNDR is {low_sndr.figures['sndr_0p9ua_db']:.1f} dB, at {low_sndr.corner}, "
+        f"where the power mean is {low_sndr.figures['sndr_0p9ua_mean_db']:.1f} dB. "
+        f"The highest power mean of any point is {best.figures['peak_sndr_db']:.1f} dB, at {best.corner} and "
         f"{best.figures['peak_sndr_at_ua']:.4g} uA peak.",
         "",
     ]

@@ -1,6 +1,7 @@
 """Compile the real-number modulator model under Verilator and run it."""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -67,7 +68,7 @@ def read_ranges(text):
 
 
 def read_params(path):
-    """{name: value} of a model parameter file, with the model's rules for a line."""
+    """{name: value} of a model parameter file: 'name = value' lines, # comments, every value a finite number."""
     values = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.split("#", 1)[0]
@@ -83,7 +84,20 @@ def read_params(path):
             values[name] = float(text)
         except ValueError as error:
             raise ModelError(f"{path} line {number}: {text!r} is not a number") from error
+        if not math.isfinite(values[name]):
+            raise ModelError(f"{path} line {number}: {text!r} is not a finite number")
     return values
+
+
+def plusargs(params, **inputs):
+    """The model's plusargs: one for each entry of the parameter file and each input, every one a finite number."""
+    values = read_params(params)
+    for name, value in inputs.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is {value}, not a number")
+        values[name] = value
+    return [f"+{name}={value!r}" for name, value in values.items()]
 
 
 def run_detailed(executable, params, noise, bits_path, iin_dc_a, iin_peak_a=0.0, iin_hz=0.0,
@@ -93,13 +107,9 @@ def run_detailed(executable, params, noise, bits_path, iin_dc_a, iin_peak_a=0.0,
     bits_path.unlink(missing_ok=True)
     command = [
         str(executable),
-        f"+params={params}",
+        *plusargs(params, iin_dc_a=iin_dc_a, iin_peak_a=iin_peak_a, iin_hz=iin_hz,
+                  clock_delay_s=clock_delay_s, release_s=release_s),
         f"+noise={noise}",
-        f"+iin_dc_a={float(iin_dc_a)!r}",
-        f"+iin_peak_a={float(iin_peak_a)!r}",
-        f"+iin_hz={float(iin_hz)!r}",
-        f"+clock_delay_s={float(clock_delay_s)!r}",
-        f"+release_s={float(release_s)!r}",
         f"+clocks={int(clocks)}",
         f"+bits={bits_path}",
     ]

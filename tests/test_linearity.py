@@ -18,6 +18,8 @@ vcm_v = 0.7
 photodiode_shunt_ohm = 100000000
 dac1_on_a = 2e-06
 dac1_off_a = 0
+x1_min_v = -0.5
+x1_max_v = 0.45
 x2_min_v = -0.6
 x2_max_v = 0.4
 """
@@ -26,17 +28,18 @@ x2_max_v = 0.4
 def density_row(iin_ua, short_error, long_error, overload=0):
     share = iin_ua / 2
     return {
-        "iin_ua": f"{iin_ua:.2f}", "seed": "1000",
+        "iin_ua": f"{iin_ua:.2f}", "seed": "1",
         "short_density": f"{share + short_error / 100:.8f}", "short_error_pct": f"{short_error}",
         "long_density": f"{share + long_error / 100:.8f}", "long_error_pct": f"{long_error}",
-        "v2_min_v": "-0.1", "v2_max_v": "0.1", "clipped_substeps": "0", "overload": str(overload),
+        "v1_min_v": "-0.1", "v1_max_v": "0.1", "v2_min_v": "-0.1", "v2_max_v": "0.1",
+        "clipped_substeps": "0", "overload": str(overload),
     }
 
 
-def sndr_row(peak_ua, sndr_db=None, failure=""):
+def sndr_row(peak_ua, sndr_db=None, failure="", seed=1):
     row = {name: "" for name in linearity.SNDR_FIELDS}
-    row.update(peak_ua=f"{peak_ua:g}", amplitude_dbfs="-1.0", seed="1", v2_min_v="-0.1", v2_max_v="0.1",
-               clipped_substeps="0", overload="0", failure=failure)
+    row.update(peak_ua=f"{peak_ua:g}", amplitude_dbfs="-1.0", seed=str(seed), v1_min_v="-0.1", v1_max_v="0.1",
+               v2_min_v="-0.1", v2_max_v="0.1", clipped_substeps="0", overload="0", failure=failure)
     if sndr_db is not None:
         row.update(sndr_db=f"{sndr_db}", signal_dbfs="-1.0", noise_dbfs=f"{-1 - sndr_db}")
     return row
@@ -46,7 +49,7 @@ def sndr_row(peak_ua, sndr_db=None, failure=""):
 DENSITY_ROWS = [density_row(0.0, 5.0, 4.0, overload=1), density_row(0.1, 0.3, 0.02),
                 density_row(1.0, 0.1, -0.07), density_row(1.9, -0.5, 0.05)]
 SNDR_ROWS = [sndr_row(0.0001, failure="the largest bin in the band is 40, not the tone's bin 13"),
-             sndr_row(0.5, 79.0), sndr_row(0.9, 82.5), sndr_row(1.0, 60.0)]
+             sndr_row(0.5, 79.0), sndr_row(0.9, 82.5), sndr_row(0.9, 79.5, seed=2), sndr_row(1.0, 60.0)]
 
 
 def write(path, fields, rows):
@@ -62,6 +65,7 @@ def test_rows_are_read_back(tmp_path):
     points = linearity.read_sndr(write(tmp_path / "sndr.csv", linearity.SNDR_FIELDS, SNDR_ROWS))
     assert points[0]["failure"].startswith("the largest bin") and points[0]["sndr_db"] is None
     assert points[2]["sndr_db"] == 82.5
+    assert points[3]["seed"] == 2
 
 
 def test_summary_has_known_figures(tmp_path):
@@ -74,10 +78,31 @@ def test_summary_has_known_figures(tmp_path):
     assert figures["density_error_long_pct"] == 0.07
     assert figures["density_error_long_at_ua"] == 1.0
     assert figures["overloaded_inputs"] == 1
-    assert figures["peak_sndr_db"] == 82.5
+    assert (figures["unclipped_low_ua"], figures["unclipped_high_ua"]) == (0.1, 1.9)
+    assert (figures["beyond_error_short_pct"], figures["beyond_error_short_at_ua"]) == (5.0, 0.0)
+    # 82.5 and 79.5 dB: the mean of their noise powers is 80.75 dB
+    assert figures["peak_sndr_db"] == pytest.approx(80.745, abs=0.01)
     assert figures["peak_sndr_at_ua"] == 0.9
-    assert figures["sndr_0p9ua_db"] == 82.5
+    assert figures["sndr_0p9ua_db"] == 79.5
+    assert figures["sndr_0p9ua_mean_db"] == pytest.approx(80.745, abs=0.01)
     assert figures["failed_tone_points"] == 1
+
+
+def test_unclipped_range_around_mid_scale():
+    rows = [{"iin_ua": iin, "overload": clipped} for iin, clipped in
+            ((0.0, True), (0.5, False), (1.0, False), (1.5, True), (1.9, False))]
+    assert linearity.unclipped_range(rows) == (0.5, 1.0)
+    rows[3]["overload"] = False
+    assert linearity.unclipped_range(rows) == (0.5, 1.9)
+    rows[2]["overload"] = True
+    with pytest.raises(BadRecord, match="mid-scale"):
+        linearity.unclipped_range(rows)
+
+
+def test_repeated_seed_fails(tmp_path):
+    points = linearity.read_sndr(write(tmp_path / "sndr.csv", linearity.SNDR_FIELDS, [sndr_row(0.9, 80.0), sndr_row(0.9, 81.0)]))
+    with pytest.raises(BadRecord, match="repeats a seed"):
+        linearity.by_amplitude(points)
 
 
 @pytest.mark.parametrize("errors, worst, where", [((0.2, -0.6, 0.4), 0.6, 1.0), ((0.4, -0.6, 0.2), 0.6, 1.0),
@@ -97,10 +122,11 @@ def test_peak_sndr_in_either_order(tmp_path, values):
 
 
 def test_overload_against_either_limit():
-    found = {"x2_min_v": -0.6, "x2_max_v": 0.4}
-    assert linearity.overload({"v2_min_v": -0.6, "v2_max_v": 0.1}, found) == 1
-    assert linearity.overload({"v2_min_v": -0.1, "v2_max_v": 0.4}, found) == 1
-    assert linearity.overload({"v2_min_v": -0.59, "v2_max_v": 0.39}, found) == 0
+    found = {"x1_min_v": -0.5, "x1_max_v": 0.45, "x2_min_v": -0.6, "x2_max_v": 0.4}
+    inside = {"v1_min_v": -0.49, "v1_max_v": 0.44, "v2_min_v": -0.59, "v2_max_v": 0.39}
+    assert linearity.overload(inside, found) == 0
+    for name, limit in (("v2_min_v", -0.6), ("v2_max_v", 0.4), ("v1_min_v", -0.5), ("v1_max_v", 0.45)):
+        assert linearity.overload({**inside, name: limit}, found) == 1
 
 
 def test_missing_file_fails(tmp_path):
@@ -128,7 +154,8 @@ def test_garbled_density_file_fails(tmp_path, edit, message):
 
 
 @pytest.mark.parametrize("rows, message", [
-    ([sndr_row(0.5, 70.0), sndr_row(0.9, failure="no tone")], "failed: no tone"),
+    ([sndr_row(0.5, 70.0), sndr_row(0.9, failure="no tone")], "failed: seed 1: no tone"),
+    ([sndr_row(0.5, 70.0), sndr_row(0.9, 80.0), sndr_row(0.9, failure="no tone", seed=3)], "failed: seed 3: no tone"),
     ([sndr_row(0.5, 70.0)], "0 tone points at 0.9"),
     ([sndr_row(0.5, failure="no tone"), sndr_row(0.9, failure="no tone")], "every tone point failed"),
 ])
@@ -175,7 +202,8 @@ def test_record_names_runs_and_worst_corner(tmp_path):
     build = tmp_path / "build"
     make_run(build, "tt", "tt", DENSITY_ROWS, SNDR_ROWS)
     worse = [density_row(0.1, 0.3, 0.9), density_row(1.0, 0.1, -0.07), density_row(1.9, -0.5, 0.05)]
-    make_run(build, "fast", "ff", worse, [sndr_row(0.0001, 5.0), sndr_row(0.5, 78.0), sndr_row(0.9, 80.25), sndr_row(1.0, 61.0)])
+    make_run(build, "fast", "ff", worse, [sndr_row(0.0001, 5.0), sndr_row(0.5, 78.0), sndr_row(0.9, 80.25),
+                                          sndr_row(0.9, 82.0, seed=2), sndr_row(1.0, 61.0)])
     page, plot = tmp_path / "linearity.rst", tmp_path / "linearity.png"
     assert linearity_record.main(["--build", str(build), "--page", str(page), "--plot", str(plot)]) == 0
     text = page.read_text()
@@ -185,8 +213,10 @@ def test_record_names_runs_and_worst_corner(tmp_path):
     assert first.index("/tt/spec") < first.index("/fast/spec")
     assert "simulated from its extraction" in text
     assert "The worst corner is fast for the long window, with 0.900 %FS at 0.10 uA" in text
-    assert "At 0.9 uA peak the lowest SNDR is 80.2 dB, at fast" in text
-    assert "tt at 0.0001 uA: the largest bin in the band is 40" in text
+    assert "At 0.9 uA peak the lowest SNDR is 79.5 dB, at tt, where the power mean is 80.7 dB" in text
+    assert "| 80.2 / 81.0" in text or "- 80.2 / 81.0" in text
+    assert "tt at 0.0001 uA, seed 1: the largest bin in the band is 40" in text
+    assert "0.10 to 1.90" in text and "5.000 at 0.00 uA" in text
     # 5.0 nA of shunt current, 0.25 %FS at 0 uA on the line
     assert "5.00" in text
     width, height = png_size(plot)

@@ -160,9 +160,9 @@ def test_icarus_gives_the_same_bits(executable, tmp_path, nominal):
     compiled = tmp_path / "harness.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, simulate.SOURCES)], check=True)
     subprocess.run([
-        "vvp", "-n", str(compiled), f"+params={NOMINAL}", f"+noise={noise}", "+iin_dc_a=1e-6",
-        "+iin_peak_a=0.9e-6", "+iin_hz=101.5625", f"+clock_delay_s={simulate.CLOCK_DELAY_S}",
-        f"+release_s={simulate.RELEASE_S}", f"+clocks={clocks}", f"+bits={tmp_path / 'icarus.txt'}",
+        "vvp", "-n", str(compiled), f"+noise={noise}", f"+clocks={clocks}", f"+bits={tmp_path / 'icarus.txt'}",
+        *simulate.plusargs(NOMINAL, iin_dc_a=1e-6, iin_peak_a=0.9e-6, iin_hz=101.5625,
+                           clock_delay_s=simulate.CLOCK_DELAY_S, release_s=simulate.RELEASE_S),
     ], check=True, capture_output=True)
     assert simulate.read_bits(tmp_path / "icarus.txt", clocks) == verilator_bits
 
@@ -176,25 +176,33 @@ def test_noise_file_with_comments_is_read(executable, tmp_path, nominal):
 
 
 def test_missing_parameter_fails(executable, tmp_path):
-    with pytest.raises(simulate.ModelError, match="c2_f is missing"):
+    with pytest.raises(simulate.ModelError, match=r"\+c2_f= is missing"):
         run(executable, tmp_path, params=with_lines(tmp_path, drop="c2_f"), iin_dc_a=1e-6)
 
 
 @pytest.mark.parametrize("line, message", [
     ("c1_f = 50p", "not a number"),
-    ("c1_f = 50e-12 60e-12", "text after the value"),
-    ("c1_f 50e-12", "no '='"),
+    ("c1_f = nan", "not a finite number"),
+    ("c1_f = 50e-12 60e-12", "not 'name = value'"),
+    ("c1_f 50e-12", "not 'name = value'"),
 ])
 def test_garbled_parameter_fails(executable, tmp_path, line, message):
     with pytest.raises(simulate.ModelError, match=message):
         run(executable, tmp_path, params=with_lines(tmp_path, replace={"c1_f": line}), iin_dc_a=1e-6)
 
 
-def test_unknown_and_repeated_parameters_fail(executable, tmp_path):
-    with pytest.raises(simulate.ModelError, match="unknown parameter c3_f"):
-        run(executable, tmp_path, params=with_lines(tmp_path, extra="c3_f = 1e-12"), iin_dc_a=1e-6)
+def test_repeated_parameter_fails(executable, tmp_path):
     with pytest.raises(simulate.ModelError, match="given twice"):
         run(executable, tmp_path, params=with_lines(tmp_path, extra="c1_f = 1e-12"), iin_dc_a=1e-6)
+
+
+def test_plusargs_carry_every_parameter_and_input():
+    words = simulate.plusargs(NOMINAL, iin_dc_a=2e-7)
+    values = dict(word[1:].split("=", 1) for word in words)
+    nominal = simulate.read_params(NOMINAL)
+    assert set(values) == set(nominal) | {"iin_dc_a"}
+    assert float(values["c1_f"]) == nominal["c1_f"]
+    assert float(values["iin_dc_a"]) == 2e-7
 
 
 def test_short_noise_file_fails(executable, tmp_path, nominal):

@@ -25,10 +25,11 @@ def png_size(path):
     return struct.unpack(">II", data[16:24])
 
 
-def second_order_bits(amplitude=0.9, cycles=13):
-    """Bits of an ideal second-order loop on a sine, settling clocks first."""
+def second_order_bits(amplitude=0.9, cycles=13, noise=0.0):
+    """Bits of an ideal second-order loop on a sine with white noise of this rms, settling clocks first."""
     clocks = SETTLING + COUNTED
     tone = amplitude * np.sin(2 * np.pi * cycles * np.arange(clocks) / COUNTED)
+    tone += np.random.default_rng(5).normal(0.0, noise, clocks) if noise else 0.0
     first = second = 0.0
     bits = []
     for value in tone:
@@ -57,22 +58,29 @@ def test_spectrum_level_of_a_known_sine():
     assert lobe == pytest.approx(20 * math.log10(0.5), abs=0.01)
 
 
-def test_spectrum_plot(tmp_path):
+@pytest.mark.parametrize("low_seed", [2, 7])
+def test_spectrum_plot_shows_the_lowest_seed(tmp_path, low_seed):
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
-    (folder / "bits.txt").write_text(second_order_bits())
+    full = second_order_bits()
+    for seed in plots.bench.NOISE_SEEDS:
+        (folder / f"bits_{seed}.txt").write_text(second_order_bits(noise=3e-3) if seed == low_seed else full)
     out = tmp_path / "spectrum.png"
     caption = plots.plot_spectrum(folder, out)
     assert png_size(out) == (800, 500)
     assert str(folder) in caption and "at tt" in caption
-    sndr_db = float(caption.split("SNDR of ")[1].split(" dB")[0])
-    assert 70 < sndr_db < 110
+    assert f"noise seed is {low_seed}," in caption
+    low_db = float(caption.split("SNDR of ")[1].split(" dB")[0])
+    (folder / f"bits_{low_seed}.txt").write_text(full)
+    full_db = float(plots.plot_spectrum(folder, out).split("SNDR of ")[1].split(" dB")[0])
+    assert 70 < low_db < full_db - 6
 
 
 def test_spectrum_plot_without_bits_fails(tmp_path):
     with pytest.raises(BadWaveform, match="does not exist"):
         plots.plot_spectrum(tmp_path, tmp_path / "spectrum.png")
-    (tmp_path / "bits.txt").write_text("1\n0\n" * 100)
+    for seed in plots.bench.NOISE_SEEDS:
+        (tmp_path / f"bits_{seed}.txt").write_text("1\n0\n" * 100)
     with pytest.raises(BadWaveform, match="settling and 65536 counted"):
         plots.plot_spectrum(tmp_path, tmp_path / "spectrum.png")
     assert not (tmp_path / "spectrum.png").exists()
@@ -168,12 +176,12 @@ def test_density_plot(tmp_path):
     build = tmp_path / "build"
     folder = build / "tt" / "spec" / "linearity" / "tt"
     folder.mkdir(parents=True)
-    rows = [{"iin_ua": f"{iin:.2f}", "seed": "1000", "short_density": "0", "short_error_pct": "0.1",
-             "long_density": "0", "long_error_pct": "0.05", "v2_min_v": "0", "v2_max_v": "0",
-             "clipped_substeps": "0", "overload": "0"} for iin in (0.1, 1.0, 1.9)]
+    states = {"v1_min_v": "0", "v1_max_v": "0", "v2_min_v": "0", "v2_max_v": "0", "clipped_substeps": "0", "overload": "0"}
+    rows = [{"iin_ua": f"{iin:.2f}", "seed": "1", "short_density": "0", "short_error_pct": "0.1",
+             "long_density": "0", "long_error_pct": "0.05"} | states for iin in (0.1, 1.0, 1.9)]
     points = [{name: "" for name in linearity.SNDR_FIELDS} | {
         "peak_ua": "0.9", "amplitude_dbfs": "-0.9", "seed": "1", "sndr_db": "80", "signal_dbfs": "-0.9",
-        "noise_dbfs": "-80.9", "v2_min_v": "0", "v2_max_v": "0", "clipped_substeps": "0", "overload": "0"}]
+        "noise_dbfs": "-80.9"} | states]
     linearity.write_rows(folder / "linearity.csv", linearity.DENSITY_FIELDS, rows, "tt")
     linearity.write_rows(folder / "sndr.csv", linearity.SNDR_FIELDS, points, "tt")
     (folder / "header.spice").write_text("* tt\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n"

@@ -190,3 +190,31 @@ def test_command_fails_on_a_missing_file(tmp_path):
     assert result.returncode == 1
     assert "does not exist" in result.stderr
     assert " = " not in result.stdout
+
+
+# Over seeds
+
+def test_over_seeds_known_answer():
+    # 80 and 86 dB: mean ratio (1e-8 + 0.25e-8) / 2 is 81.96 dB
+    results = [{"sndr_db": 80.0, "worst_harmonic_dbc": -95.0}, {"sndr_db": 86.0, "worst_harmonic_dbc": -88.0}]
+    summary = sndr.over_seeds(results)
+    assert summary["lowest_db"] == pytest.approx(80.0)
+    assert summary["mean_db"] == pytest.approx(-10 * math.log10((1e-8 + 10 ** -8.6) / 2), abs=1e-9)
+    assert summary["mean_db"] == pytest.approx(82.0, abs=0.1)
+    assert summary["harmonic_db"] == pytest.approx(88.0)
+    assert sndr.over_seeds(results[::-1]) == summary
+
+
+def test_over_seeds_equal_runs_give_their_own_figure():
+    summary = sndr.over_seeds([{"sndr_db": 84.0, "worst_harmonic_dbc": -90.0}] * 8)
+    assert summary == pytest.approx({"lowest_db": 84.0, "mean_db": 84.0, "harmonic_db": 90.0})
+
+
+def test_over_seeds_without_a_harmonic_leaves_the_figure_out():
+    assert "harmonic_db" not in sndr.over_seeds([{"sndr_db": 84.0}])
+
+
+@pytest.mark.parametrize("results", [[], [{"signal_dbfs": -1.0}], [{"sndr_db": float("nan")}], [{"sndr_db": "high"}]])
+def test_over_seeds_refuses_what_it_cannot_read(results):
+    with pytest.raises(BadWaveform):
+        sndr.over_seeds(results)
