@@ -458,3 +458,49 @@ variance still passed. They now compare ratios to 1 with an absolute
 tolerance. A single 65536-clock record of white noise also scatters its SNDR
 by about 0.6 dB rms, so the SNDR measurement's known-answer test pools 16
 records (about 0.15 dB) to hold 0.5 dB.
+
+SNDR from one noise seed
+------------------------
+
+The model testbench ran the tone with one noise sequence (seed 1) and gave
+84.0 dB at the worst corner. Run with seeds 1 to 8 on the same parameters,
+the tone gives 82.2 to 84.2 dB at tt, and seed 1 is the best of them
+(signoff sim of the model testbench at tt, slow and fast at commit e2c6d8c;
+model). One seed is one draw of the circuit and shot noise, and the first
+draw happened to be a good one. The testbench now runs seeds 1 to 8 at every
+corner, the row takes the lowest, and the datasheet gives the lowest and the
+power mean. The worst harmonic is taken over the same eight runs.
+
+Noise row integrated on a coarse grid
+-------------------------------------
+
+The noise testbench let ngspice integrate its 20-points-a-decade spectrum, and
+read 43.46 pA at fast. ngspice integrates between grid points, and on the
+steep transfer of the integrator that over-reads: at 1000 points a decade the
+same deck reads 40.98 pA, and at 5000 points 40.96 pA (signoff sim of the
+noise testbench at fast on the working tree of commit e2c6d8c; schematic,
+extracted DAC core). The testbench now runs at 1000 points a decade, where a
+five-fold finer grid moves the figure by 0.06 %, and the device shares come
+from the same run.
+
+Reset switch not a short with the clock stopped
+-----------------------------------------------
+
+The NMOS 1/1 reset switches had their gate at vdd and both ends near vcm, so
+at ss, -20 C, 1.08 V they had 0.36 V of gate drive. With the clock stopped and
+2 uA through the C1 switch, the reset testbench left x1 443.5 mV from iin
+10 us after rst_n fell at slow (32.4 mV at tt, 17.6 mV at fast); reset had
+only worked because the running clock kept the loop closed. Transmission gates
+were swept at ss, -20 C, 1.08 V: 1/1 with 1/1 gave 33 kohm, 1/0.13 with
+4/0.13 2.7 kohm, 2/0.13 with 10/0.13 1.10 kohm and 3/0.13 with 12/0.13
+0.92 kohm. The C1 switch is now NMOS 2/0.13 with PMOS 10/0.13, and the C2
+switch, which carries at most 0.5 uA, NMOS 1/0.13 with PMOS 4/0.13. reset_settle
+is 2.25 mV at slow (signoff sim of the reset testbench at commit 8e8459a;
+schematic). Off, both gates are 0.6 V or more beyond their source, so the
+minimum length leaks only junction current, 54 pA into iin at ff, 85 C,
+1.32 V (a DC run of int_reset alone with x1 at vcm +-0.15 V).
+
+A first reset testbench let the integrators drift for 9.5 us, and x2 - vg2
+started at only 0.30 V (tt with the passives at wcs) and 0.26 V (ff, 85 C,
+1.32 V, passives at wcs), so it printed no figure there. The drift is now
+11.5 us, which starts both 0.35 V or more off at every corner and crossing.

@@ -1,0 +1,42 @@
+Off leakage into iin of the cells that touch it
+.include ../cells/bias.spice
+.include ../cells/dac_core.spice
+.include ../cells/int_reset.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=1.2
+.param swing=0.15
+
+* supply and reference
+Vsup vdd 0 {vdd}
+Iref iref 0 1u
+Rref iref 0 1G
+
+* vcm from the bias cell, DAC on dump
+Xbias vdd 0 iref vcm dump iref_dac ik icentre nbias bias
+Xdac iref_dac ik dump dump 0 dac_core
+
+* iin held at vcm, both outputs swept about it
+Ehold iin_src 0 vcm 0 1
+Vin iin_src iin 0
+Ehold2 vg2 0 vcm 0 1
+Vswing swing 0 0
+Bx1 x1 0 V = v(vcm) + v(swing)
+Bx2 x2 0 V = v(vcm) + 5/3*v(swing)
+
+* reset off
+Xreset vdd 0 vdd iin x1 vg2 x2 int_reset
+
+.control
+dc Vswing -0.15 0.15 0.01
+let into_iin_pa = -1e12 * i(vin)
+meas dc lowest min into_iin_pa
+meas dc highest max into_iin_pa
+let leak_pa = max(abs(lowest), abs(highest))
+let vcm_v = v(vcm)[0]
+print vcm_v leak_pa
+.endc
+
+.end
