@@ -10,7 +10,8 @@ ones in the bitstream is Iin / 2 uA. The DAC is a wide-swing cascode mirror
 with precise gain, whose cascodes take their gate from one diode-connected
 generator, so both mirror drains sit at equal voltages. It is drawn as a
 common-centroid array. Clocked at 512 kHz, the modulator digitises 10 Hz to
-1 kHz with 84.0 dB SNDR at the worst corner. The digital block dsm_ctrl
+1 kHz with 82.2 dB SNDR at the worst corner, the lowest of eight noise
+seeds (83.0 to 83.2 dB in power mean over the corners). The digital block dsm_ctrl
 retimes the bitstream and marks the samples that a decimator may use.
 
 Block diagram
@@ -143,7 +144,7 @@ Results
 -------
 
 Every figure below comes from one CI run: ``.ci/run`` on a clean clone of
-commit 4fbdeed with an empty HOME, which ran ``signoff run`` on
+commit e2c6d8c with an empty HOME, which ran ``signoff run`` on
 signoff/verapulse.toml and signoff/dac_core.toml. Each row takes its worst
 case over the corners tt, slow (ss, -20 C, 1.08 V, passives wcs) and fast (ff,
 85 C, 1.32 V, passives bcs). The source says what was simulated. Schematic
@@ -187,15 +188,16 @@ ended SIGNOFF PASS.
      - fast
      - extracted DAC core
      - dac
-   * - noise: input-referred, 10 Hz to 1 kHz (.noise estimate)
+   * - noise: input-referred, 10 Hz to 1 kHz (.noise estimate, 1000
+       points a decade)
      - <= 60 pA
-     - 43.5 pA
+     - 41.0 pA
      - fast
      - schematic
      - noise
    * - noise_stretch
      - <= 45 pA
-     - 43.5 pA
+     - 41.0 pA
      - fast
      - schematic
      - noise
@@ -217,15 +219,23 @@ ended SIGNOFF PASS.
      - tt
      - schematic
      - density
-   * - sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks
+   * - sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest
+       of eight noise seeds
      - >= 76 dB
-     - 84.0 dB
-     - fast
+     - 82.2 dB (power mean 83.1 dB)
+     - tt
      - model
      - model
    * - sndr_stretch
      - >= 82 dB
-     - 84.0 dB
+     - 82.2 dB
+     - tt
+     - model
+     - model
+   * - sndr_harmonic (own row): worst harmonic of the tone over the eight
+       seeds, below the tone
+     - >= 87 dB
+     - 89.9 dB
      - fast
      - model
      - model
@@ -326,13 +336,17 @@ ended SIGNOFF PASS.
      - drawn layout
      - rules
 
-Every row is met at every corner, the stretch rows too. The SNDR is 84.0 to
-84.2 dB, set by the circuit noise (40 pA fitted in band) and the photodiode's
-shot noise (17.8 pA at 1 uA). The two edges of DAC1 cancel to 0.14 fC or less
-for each run of ones, so no harmonic rises above -93 dBc. At the crossings of
-the ranges (doc/crossings.rst) the edges cancel less well, and the stretch is
-missed at one of them (80.5 dB at ss, 85 C, 1.08 V, where a run of ones adds
-0.74 fC).
+Every row is met at every corner, the stretch rows too. The model testbench
+runs the tone with the noise seeds 1 to 8 at every corner. The lowest SNDR is
+82.2, 82.4 and 82.4 dB at tt, slow and fast, and the power mean (the SNDR of
+the mean noise and distortion power) 83.1, 83.2 and 83.0 dB, set by the
+circuit noise (40 pA fitted in band) and the photodiode's shot noise (17.8 pA
+at 1 uA). Seed 1 alone gives 84.0 to 84.2 dB, which earlier releases quoted.
+The worst harmonic over the eight runs is 89.9 dB below the tone (fast). The
+two edges of DAC1 cancel to 0.14 fC or less for each run of ones. At the
+crossings of the ranges (doc/crossings.rst, made with one seed) the edges
+cancel less well, and the stretch is missed at one of them (80.5 dB at ss,
+85 C, 1.08 V, where a run of ones adds 0.74 fC).
 
 Four planted faults are caught in the same run: the Vk generator's current
 source drawn with L = 300 um (dac_flatness fails at every corner), DAC2's
@@ -556,25 +570,26 @@ folder that its caption names.
 
 .. figure:: model_spectrum.png
 
-   Output spectrum of the model at fast, the worst corner for SNDR (model, run
-   folder build/signoff/verapulse/spec/model/fast of the CI run of commit
-   4fbdeed). A 0.9 uA peak tone at 101.5625 Hz on 1 uA, 65536 clocks after
-   1024 settling clocks, 4-term Blackman-Harris window. The shaded band gives
-   84.0 dB of SNDR, and no harmonic stands above -93 dBc.
+   Output spectrum of the model at tt, the worst corner for SNDR, for seed 4,
+   the lowest of the eight (model, run folder
+   build/signoff/verapulse/spec/model/tt of the CI run of commit e2c6d8c). A
+   0.9 uA peak tone at 101.5625 Hz on 1 uA, 65536 clocks after 1024 settling
+   clocks, 4-term Blackman-Harris window. The shaded band gives 82.2 dB of
+   SNDR.
 
 .. figure:: dac_current.png
 
    DAC1 current against the virtual-ground voltage at vdd = 1.08 V, as the
    change from its value at vcm (extracted DAC core, schematic bias and
    switches; run folders build/signoff/verapulse/spec/dac/CORNER_vdd_1.08 of
-   the CI run of commit 4fbdeed). The dashed lines mark +-150 mV.
+   the CI run of commit e2c6d8c). The dashed lines mark +-150 mV.
 
 .. figure:: input_noise.png
 
    Input-referred circuit noise density from .noise, with the fitted white
    plus 1/f line dashed (schematic, extracted DAC core; run folders
    build/signoff/verapulse/spec/model/CORNER/blocks/input_noise of the CI run
-   of commit 4fbdeed). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
+   of commit e2c6d8c). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
    1/f corner 92 to 117 Hz.
 
 .. figure:: density_error.png

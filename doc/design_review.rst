@@ -6,7 +6,9 @@ difference-equation models of the loop. Each case below was a fault that could
 be shown with numbers. The table gives the failing case, its severity, the fix,
 and the testbench or run that now covers it. A second review of the plan added
 case S1, and a review of the first cut (its cells, testbenches and sign-off run)
-added cases V1 to V4.
+added cases V1 to V4. A review of the release (its cells, testbenches, model
+and layout script, with short runs at one corner) added cases W1 to W6 and
+X2.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +99,9 @@ added cases V1 to V4.
      - The noise budget of R2 (43 pA).
      - model testbench (row sndr_stretch, printed). The fitted circuit noise
        is 39.4 to 40.8 pA over the corners, and the stretch is met at every
-       corner (84.0 dB at fast in the CI run of commit 4fbdeed, model); it is
-       missed at one crossing, ss, 85 C, 1.08 V (80.5 dB, make crossings).
+       corner by the lowest of eight noise seeds (82.2 dB at tt in the CI run
+       of commit e2c6d8c, model); with one seed it was missed at one
+       crossing, ss, 85 C, 1.08 V (80.5 dB, make crossings).
    * - R10
      - The plan claimed stability for any K above 0.5, while the linear loop is
        stable only below K = 2.0.
@@ -183,3 +186,39 @@ added cases V1 to V4.
        own (42.7 us).
      - powerup_settle at every corner in CI; the powerup testbench at the
        crossings (make crossings).
+   * - W1
+     - The model testbench ran the tone with one noise seed. Over seeds 1 to
+       20 the power mean was 83.0 dB at tt and the lowest 82.0 dB, while
+       seed 1 gave 84.2 dB, so the datasheet's 84.0 dB and its harmonic
+       figure were optimistic.
+     - serious
+     - Eight fixed seeds (1 to 8) at every corner; sndr takes the lowest, the
+       datasheet gives the lowest and the power mean, and the new row
+       sndr_harmonic takes the worst harmonic over the eight runs (87 dB or
+       more below the tone). The linearity record uses the same seeds.
+     - rows sndr, sndr_stretch and sndr_harmonic at every corner: 82.2 dB
+       lowest (tt), 83.0 to 83.2 dB power mean, 89.9 dB harmonic (fast), CI
+       run of commit e2c6d8c (model).
+   * - W2
+     - ngspice integrated the noise testbench's spectrum of 20 points a
+       decade, which over-reads on the integrator's steep transfer (43.5 pA
+       against 40.2 pA from the band rms of a fine spectrum).
+     - minor
+     - The noise testbench runs at 1000 points a decade; 5000 points move the
+       figure by 0.06 % at fast. The device shares come from the same run.
+     - row noise: 41.0 pA at fast in the CI run of commit e2c6d8c
+       (schematic, extracted DAC core).
+   * - W3
+     - The NMOS 1/1 reset switches had 0.36 V of gate drive at ss, -20 C,
+       1.08 V (753 kohm), so with the clock stopped 1 to 2 uA of net current
+       held the integrators far from reset; reset worked only because the
+       clock kept the loop running.
+     - serious
+     - Transmission gates across C1 (NMOS 2/0.13, PMOS 10/0.13) and C2 (1/0.13
+       and 4/0.13), with their own driver. Off, they leak 54 pA into iin at
+       fast.
+     - reset testbench, row reset_settle (under 5 mV 10 us after rst_n falls
+       with the clock stopped, from 0.3 V or more off): 2.25 mV at slow;
+       leakage testbench, row iin_leakage (1 nA or less): 54 pA at fast
+       (signoff sim of both testbenches at tt, slow and fast at commit
+       edf9fd6; schematic).

@@ -31,7 +31,7 @@ settling clocks after reset have passed. The datasheet is doc/datasheet.rst.
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
-4fbdeed with an empty HOME, on 2026-12-26, which ran `signoff run` on both
+e2c6d8c with an empty HOME, on 2026-12-26, which ran `signoff run` on both
 configurations. Both ended SIGNOFF PASS. The DAC core is drawn, and every testbench that
 holds it simulates its extraction (Magic, capacitance only).
 Every other block is simulated from its schematic. The SNDR comes from the
@@ -48,13 +48,14 @@ the timing requirements and the area.
 | density: the same at every corner | <= 2 %FS | 0.67 %FS | fast, 1.8 uA | schematic | density |
 | density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.67 %FS | fast, 1.0 uA, draw 2 | schematic | density |
 | dac_flatness: DAC current over vcm +-150 mV, 1.08 V | <= 0.3 % | 0.111 % | fast | extracted DAC core | dac |
-| noise: input-referred, 10 Hz to 1 kHz (.noise estimate) | <= 60 pA | 43.5 pA | fast | schematic | noise |
-| noise_stretch | <= 45 pA | 43.5 pA | fast | schematic | noise |
+| noise: input-referred, 10 Hz to 1 kHz (.noise estimate, 1000 points a decade) | <= 60 pA | 41.0 pA | fast | schematic | noise |
+| noise_stretch | <= 45 pA | 41.0 pA | fast | schematic | noise |
 | pm_int1: first integrator phase margin | >= 60 deg | 68.7 deg | fast | schematic | stability |
 | pm_int2: second integrator phase margin | >= 60 deg | 94.6 deg | fast | schematic | stability |
 | power: total at 1 uA, tt | <= 100 uW | 43.7 uW | tt | schematic | density |
-| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks | >= 76 dB | 84.0 dB | fast | model | model |
-| sndr_stretch | >= 82 dB | 84.0 dB | fast | model | model |
+| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest of eight noise seeds | >= 76 dB | 82.2 dB (power mean 83.1 dB) | tt | model | model |
+| sndr_stretch | >= 82 dB | 82.2 dB | tt | model | model |
+| sndr_harmonic (own row): worst harmonic of the tone over the eight seeds, below the tone | >= 87 dB | 89.9 dB | fast | model | model |
 | model_agreement: model against transistors at 0.2, 1.0, 1.8 uA | <= 1.5 %FS | 0.33 %FS | tt and slow, 0.2 uA | model and schematic | agreement |
 | logic_bench: failures of the self-checking testbench | 0 | 0 | no corner | RTL (Icarus) | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL (Icarus) | logic |
@@ -111,28 +112,39 @@ worst density error there is 0.67 %FS over the 300-clock window and 0.53 %FS
 over 16384 clocks (fast), almost all of it the offset of the photodiode shunt
 and the gain of DAC1's 1.9958 uA.
 
-The model's output spectrum at fast, the worst corner for SNDR, from the
-model testbench of the CI run above (model, 84.0 dB):
+The model testbench runs the tone with eight fixed noise seeds (1 to 8) at
+every corner, and the sndr row takes the lowest. In the CI run above the
+lowest is 82.2, 82.4 and 82.4 dB at tt, slow and fast, and the power mean
+(the SNDR of the mean noise and distortion power over the seeds) 83.1, 83.2
+and 83.0 dB. Seed 1 alone, which earlier testbenches used, gives 84.0 to
+84.2 dB. The model's output spectrum at tt, the worst corner for SNDR, for
+its lowest seed (seed 4), from the model testbench of the CI run above
+(model, 82.2 dB):
 
-![Model output spectrum at fast](doc/model_spectrum.png)
+![Model output spectrum at tt](doc/model_spectrum.png)
 
 ### Noise contributions
 
-The noise testbench lists every device's share of the input-referred noise.
-At the fast corner, the worst, the same CI run gives:
+The noise testbench lists every device's share of the input-referred noise,
+from one .noise run at 1000 points a decade. At the fast corner, the worst,
+the same CI run gives:
 
 | Block | Devices | Noise, 10 Hz to 1 kHz |
 |---|---|---|
-| bias: PMOS reference mirror and the rest | XP0 27.7 pA, XP1 and XP2 13.9 pA each, XNb 4.0 pA | 34.5 pA |
-| dac_core (extracted) | the four M1 and M2 units, 12.8 to 13.0 pA each | 25.8 pA |
-| ota (first integrator) | its PMOS loads, 2.6 to 2.7 pA each | 5.5 pA |
+| bias: PMOS reference mirror and the rest | XP0 26.1 pA, XP1 and XP2 13.1 pA each, XNb 3.8 pA | 32.5 pA |
+| dac_core (extracted) | the four M1 and M2 units, 12.0 to 12.3 pA each | 24.4 pA |
+| ota (first integrator) | its PMOS loads, 2.4 to 2.6 pA each | 5.2 pA |
 | switches, second OTA, reset, comparator | | 0.2 pA together |
 | other sources (resistors, photodiode shunt) | | 0.6 pA |
-| total | | 43.5 pA |
+| total | | 41.0 pA |
 
 The PMOS reference mirror dominates. XP0, its diode side, counts twice,
-because its noise reaches both DAC halves. The DAC core mirror units were
-lengthened from 90 to 120 um, which took the total from 45.7 to 43.5 pA.
+because its noise reaches both DAC halves. Earlier runs let ngspice
+integrate a spectrum of 20 points a decade, which over-reads on the
+integrator's steep transfer: the same deck gave 43.5 pA at fast there, and
+gives 40.96 pA at 5000 points a decade (see doc/failures.rst). The DAC core
+mirror units were lengthened from 90 to 120 um, which took the total from
+45.7 to 43.5 pA on the coarse grid.
 Lengthening the PMOS mirror instead, to 19.5/165 um, gave only 44.7 pA and
 cost both bias loop margin and power-up time.
 
@@ -157,7 +169,8 @@ point at ff, -20 C, 1.32 V.
 ### Run time
 
 `make typical` takes 2 min 1 s on an idle core of this machine (commit
-6092202). The CI run above took 18 min 29 s on the 8 cores of this machine. The model testbench takes about 1 minute a corner
+6092202). The CI run above took 23 min 42 s on the 8 cores of this machine,
+while other simulations shared them (load average about 14). The model testbench takes about 1 minute a corner
 (its block simulations) and the agreement testbench 2 to 5 minutes (three
 whole-circuit transients side by side); the flow of dsm_ctrl takes under a
 minute.
