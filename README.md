@@ -237,6 +237,8 @@ the parameter file is one that the model testbench wrote
 | bias_loop | loop gain of the bias cell's gate-helper loop, opened at the follower's gate by a voltage injection (a command that reworks the bias netlist signoff hands it) | pm_bias |
 | powerup | bias settling after the supply ramp with rst_n held low | powerup_settle |
 | polarity | comparator and latch with x2 at vcm +- 5 mV | polarity_above, polarity_below |
+| reset | whole circuit with the bias settled and the clock stopped: 2 uA into iin with DAC1 held on dump, the integrators let drift 0.35 to 0.7 V off, then rst_n falls | reset_settle |
+| leakage | DC: the reset switches off, x1 swept over vcm +-0.15 V and x2 over vcm +-0.25 V, iin held at vcm; the current they put into iin | iin_leakage |
 | dac_charge | clock, comparator, latch, switch buffers and DAC with iin and vg2 held at vcm; the charge into iin in each clock for every pair of previous and present bits, with comparator inputs of 3 mV and 150 mV | dac_run_charge, dac_input_charge |
 | dac_core (signoff/dac_core.toml) | the DAC core alone from ideal 2 uA and 1 uA references, both outputs swept over 0.44 to 0.87 V at 1.08 V | dac_core_flatness |
 | model | block simulations at the corner (DAC and centring currents in both states, both integrators' transfer in place, R12, both OTAs' output ranges, the comparator's threshold and noise, DAC1's edge charges, the input-referred noise spectrum), then the model under Verilator for the 0.9 uA tone, 1024 + 65536 clocks | sndr, sndr_stretch |
