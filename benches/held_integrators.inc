@@ -32,6 +32,7 @@ Vinj2 inn2 vg2 DC 0 AC 0
 Xfilter iin x1 vg2 x2 0 loop_filter
 Vrst_n rst_n 0 {vdd}
 Xreset vdd 0 rst_n iin x1 vg2 x2 int_reset
+Xclamp vdd iin x1 input_clamp
 
 * comparator as the load of x2, clock held low
 XRtap vcm vcmc 0 rsil w=0.5u l=1484u

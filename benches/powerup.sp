@@ -7,6 +7,7 @@ verapulse power-up testbench
 .include ../cells/strongarm.spice
 .include ../cells/srlatch.spice
 .include ../cells/int_reset.spice
+.include ../cells/input_clamp.spice
 .include ../cells/loop_filter.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -5,6 +5,7 @@ verapulse integrator loop-gain testbench
 .include ../cells/ota.spice
 .include ../cells/strongarm.spice
 .include ../cells/int_reset.spice
+.include ../cells/input_clamp.spice
 .include ../cells/loop_filter.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -12,6 +12,7 @@ Xota1 vdd vss vcm iin x1 nbias ota
 Xota2 vdd vss vcm vg2 x2 nbias ota
 Xfilter iin x1 vg2 x2 vss loop_filter
 Xreset vdd vss rst_n iin x1 vg2 x2 int_reset
+Xclamp vdd iin x1 input_clamp
 
 * comparator reference tap, 20 kohm and 4 pF
 * A tap of its own keeps the StrongARM's kickback off the OTA inputs.
