@@ -2,12 +2,12 @@ Off leakage into iin of the cells that touch it
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/int_reset.spice
+.include ../cells/input_clamp.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
 .param vdd=1.2
-.param swing=0.15
 
 * supply and reference
 Vsup vdd 0 {vdd}
@@ -24,13 +24,14 @@ Vin iin_src iin 0
 Ehold2 vg2 0 vcm 0 1
 Vswing swing 0 0
 Bx1 x1 0 V = v(vcm) + v(swing)
-Bx2 x2 0 V = v(vcm) + 5/3*v(swing)
+Bx2 x2 0 V = v(vcm) + 1.5*v(swing)
 
-* reset off
+* reset off, clamp across C1
 Xreset vdd 0 vdd iin x1 vg2 x2 int_reset
+Xclamp vdd iin x1 input_clamp
 
 .control
-dc Vswing -0.15 0.15 0.01
+dc Vswing -0.2 0.2 0.01
 let into_iin_pa = -1e12 * i(vin)
 meas dc lowest min into_iin_pa
 meas dc highest max into_iin_pa
