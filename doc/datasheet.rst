@@ -11,7 +11,7 @@ with precise gain, whose cascodes take their gate from one diode-connected
 generator, so both mirror drains sit at equal voltages. It is drawn as a
 common-centroid array. Clocked at 512 kHz, the modulator digitises 10 Hz to
 1 kHz with 82.2 dB SNDR at the worst corner, the lowest of eight noise
-seeds (83.0 to 83.2 dB in power mean over the corners). The digital block dsm_ctrl
+seeds (83.1 to 83.2 dB in power mean over the corners). The digital block dsm_ctrl
 retimes the bitstream and marks the samples that a decimator may use.
 
 Block diagram
@@ -31,7 +31,8 @@ Block diagram
      dac_switch <----------------------------------------------------------------------------+
      dac_core: wide-swing cascode mirror with precise gain, Vk from one generator, drawn
      bias: 1 uA from iref, 1:2 PMOS mirror with a gate-helper loop, vcm, dump follower, nbias
-     int_reset: shorts C1 and C2 while rst_n is low
+     int_reset: transmission gates short C1 and C2 while rst_n is low, clock running or not
+     input_clamp: PMOS diode from iin to x1, holds iin inside the supply in an overload
 
                               +-----------+
      q ---------------------->|           |---> bs     (q taken on the falling clock edge)
@@ -108,7 +109,7 @@ Timing requirements
 
 At power-up the bias must settle before the integrators are released. rst_n
 must therefore stay low for at least 80 us after vdd has passed 1.08 V. The
-bias settles in 55.1 us at the worst corner and in 71.9 us at the worst
+bias settles in 55.0 us at the worst corner and in 71.9 us at the worst
 crossing of the ranges (ff, 85 C, 1.32 V with the passives at wcs), which
 leaves 8.1 us of margin. The density testbench ramps the supply in 10 us and
 releases rst_n at 90 us, 80 us (slow) to 81.8 us (fast) after the supply
@@ -144,7 +145,7 @@ Results
 -------
 
 Every figure below comes from one CI run: ``.ci/run`` on a clean clone of
-commit e2c6d8c with an empty HOME, which ran ``signoff run`` on
+commit dddd580 with an empty HOME, which ran ``signoff run`` on
 signoff/verapulse.toml and signoff/dac_core.toml. Each row takes its worst
 case over the corners tt, slow (ss, -20 C, 1.08 V, passives wcs) and fast (ff,
 85 C, 1.32 V, passives bcs). The source says what was simulated. Schematic
@@ -166,8 +167,8 @@ ended SIGNOFF PASS.
      - Testbench
    * - density_typical: bit-density error at 0.2, 1.0 and 1.8 uA, tt
      - <= 2 %FS
-     - 0 %FS
-     - tt, every input
+     - 0.33 %FS
+     - tt, 0.2 uA
      - schematic
      - density
    * - density: the same at every corner
@@ -179,7 +180,7 @@ ended SIGNOFF PASS.
    * - density_mismatch: 3 mismatch draws per corner and input
      - <= 2 %FS
      - 0.67 %FS
-     - fast, 1.0 uA, draw 2
+     - fast, 1.8 uA, draw 1
      - schematic
      - density
    * - dac_flatness: DAC current over vcm +-150 mV, 1.08 V
@@ -241,8 +242,8 @@ ended SIGNOFF PASS.
      - model
    * - model_agreement: model against transistors, 0.2, 1.0, 1.8 uA
      - <= 1.5 %FS
-     - 0.33 %FS
-     - tt and slow, 0.2 uA
+     - 0 %FS
+     - every corner and input
      - model and schematic
      - agreement
    * - logic_bench: failures of the self-checking testbench
@@ -277,7 +278,7 @@ ended SIGNOFF PASS.
      - flow
    * - powerup_settle (own row): bias settled after vdd reaches 1.08 V
      - <= 80 us
-     - 55.1 us
+     - 55.0 us
      - slow
      - schematic
      - powerup
@@ -335,11 +336,38 @@ ended SIGNOFF PASS.
      -
      - drawn layout
      - rules
+   * - reset_settle (own row): x1 - iin and x2 - vg2 10 us after rst_n
+       falls, clock stopped
+     - <= 5 mV
+     - 2.25 mV
+     - slow
+     - schematic
+     - reset
+   * - iin_leakage (own row): current of the reset switches and the input
+       clamp into iin in operation
+     - <= 1000 pA
+     - 88 pA
+     - fast
+     - schematic
+     - leakage
+   * - overload_iin (own row): highest iin above vdd, 3 uA for 100 clocks
+     - <= 0.1 V
+     - -0.15 V (iin 0.928 V)
+     - slow
+     - schematic
+     - overload
+   * - overload_density (own row): 300 clocks from 50 after the overload,
+       1 uA
+     - <= 2 %FS
+     - 0 %FS
+     - every corner
+     - schematic
+     - overload
 
 Every row is met at every corner, the stretch rows too. The model testbench
 runs the tone with the noise seeds 1 to 8 at every corner. The lowest SNDR is
 82.2, 82.4 and 82.4 dB at tt, slow and fast, and the power mean (the SNDR of
-the mean noise and distortion power) 83.1, 83.2 and 83.0 dB, set by the
+the mean noise and distortion power) 83.1, 83.2 and 83.1 dB, set by the
 circuit noise (40 pA fitted in band) and the photodiode's shot noise (17.8 pA
 at 1 uA). Seed 1 alone gives 84.0 to 84.2 dB, which earlier releases quoted.
 The worst harmonic over the eight runs is 89.9 dB below the tone (fast). The
@@ -407,7 +435,7 @@ schematic.
    * - first integrator leak G1 (pS)
      - 76
      - 27
-     - 515
+     - 538
    * - C2 in place, from x1 through R12 to x2 (pF)
      - 40.58
      - 44.58
@@ -489,8 +517,9 @@ How each is found:
   seed (model/noise.py). The model adds photodiode shot noise, 2qI at the
   photocurrent of each clock.
 
-The model clips x1 and x2 at their ranges. In the SNDR run x1 stays within
--0.14 to +0.11 V and x2 within -0.12 to +0.14 V (fast), far inside them.
+The model clips x1 and x2 at their ranges. In the eight SNDR runs x1 stays
+within -0.14 to +0.11 V and x2 within -0.15 to +0.15 V (fast), far inside
+them.
 
 Model against transistors
 -------------------------
@@ -508,8 +537,8 @@ transistor transient carries none.
      - slow: transistors, model
      - fast: transistors, model
    * - 0.2 uA
-     - 0.1000, 0.1033
-     - 0.1000, 0.1033
+     - 0.1033, 0.1033
+     - 0.1033, 0.1033
      - 0.1033, 0.1033
    * - 1.0 uA
      - 0.5000, 0.5000
@@ -520,7 +549,7 @@ transistor transient carries none.
      - 0.9000, 0.9000
      - 0.9067, 0.9067
 
-No difference is larger than one count of the 300 (0.33 %FS).
+The model and the transistors give the same count at every corner and input.
 
 Area
 ----
@@ -572,7 +601,7 @@ folder that its caption names.
 
    Output spectrum of the model at tt, the worst corner for SNDR, for seed 4,
    the lowest of the eight (model, run folder
-   build/signoff/verapulse/spec/model/tt of the CI run of commit e2c6d8c). A
+   build/signoff/verapulse/spec/model/tt of the CI run of commit dddd580). A
    0.9 uA peak tone at 101.5625 Hz on 1 uA, 65536 clocks after 1024 settling
    clocks, 4-term Blackman-Harris window. The shaded band gives 82.2 dB of
    SNDR.
@@ -582,14 +611,14 @@ folder that its caption names.
    DAC1 current against the virtual-ground voltage at vdd = 1.08 V, as the
    change from its value at vcm (extracted DAC core, schematic bias and
    switches; run folders build/signoff/verapulse/spec/dac/CORNER_vdd_1.08 of
-   the CI run of commit e2c6d8c). The dashed lines mark +-150 mV.
+   the CI run of commit dddd580). The dashed lines mark +-150 mV.
 
 .. figure:: input_noise.png
 
    Input-referred circuit noise density from .noise, with the fitted white
    plus 1/f line dashed (schematic, extracted DAC core; run folders
    build/signoff/verapulse/spec/model/CORNER/blocks/input_noise of the CI run
-   of commit e2c6d8c). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
+   of commit dddd580). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
    1/f corner 92 to 117 Hz.
 
 .. figure:: density_error.png

@@ -222,3 +222,16 @@ X2.
        leakage testbench, row iin_leakage (1 nA or less): 54 pA at fast
        (signoff sim of both testbenches at tt, slow and fast at commit
        edf9fd6; schematic).
+   * - W6
+     - A 3 uA photocurrent for 100 clocks rails x1, and iin loses its virtual
+       ground and rises to 1.66 to 1.69 V at tt (vdd 1.2 V), held only by the
+       photodiode's junction, so OTA1's input gate and the DAC1 switch see
+       more than the supply for as long as the overload lasts.
+     - serious
+     - A diode-connected 1/12 PMOS from iin to x1 (cell input_clamp), well on
+       vdd. It conducts once iin is about 0.95 V above x1, so OTA1 takes the
+       excess, and leaks well under 1 nA in operation.
+     - overload testbench, rows overload_iin (iin at most vdd + 0.1 V) and
+       overload_density (300 clocks from 50 after the input returns, within
+       2 %FS), every corner; leakage testbench, row iin_leakage (reset
+       switches and clamp together, 1 nA or less).

@@ -504,3 +504,31 @@ A first reset testbench let the integrators drift for 9.5 us, and x2 - vg2
 started at only 0.30 V (tt with the passives at wcs) and 0.26 V (ff, 85 C,
 1.32 V, passives at wcs), so it printed no figure there. The drift is now
 11.5 us, which starts both 0.35 V or more off at every corner and crossing.
+
+iin above the supply in an overload
+-----------------------------------
+
+With 3 uA in for 100 clocks, x1 rails and iin loses its virtual ground. With
+nothing but the photodiode's junction to hold it, iin reached 1.676 V at tt
+with vdd at 1.2 V, and the loop was stuck at ones for 55 clocks after the
+input returned (overload testbench at tt on the cells without a clamp;
+schematic, extracted DAC core). A diode-connected PMOS from iin to x1, its
+well on vdd, now takes the excess through OTA1's output: iin peaks at 0.920
+to 0.928 V over the three corners, the loop is stuck for 27 to 31 clocks,
+and the 300 counted clocks from 50 clocks after the input returns are within
+0.33 %FS (signoff sim of the overload testbench at tt, slow and fast on the
+cells of commit dddd580). x1 still rails, and iin sits 0.2 to 0.3 V above
+vcm while the overload lasts. A passive clamp can't hold the virtual ground
+as well, because its current changes about tenfold per 100 mV below
+threshold at 85 C: leaking under 1 nA at 0.2 V and passing 1 uA within
+OTA1's swing can't both hold at every corner.
+
+The clamp's size was set by its leakage at the crossing ff, 85 C, 1.08 V,
+where the lower supply takes away part of the well's reverse bias. A 2/8 PMOS
+leaked 550 pA at fast but 1.63 nA at that crossing (iin at 0.75 V, x1 0.2 V
+below; a DC run of the clamp alone). NMOS diodes of 0.15/10 to 1/40 leaked 7
+to 22 nA at fast, a stack of two NMOS 3.2 nA, and a PMOS with its well on its
+own source 1.0 nA. A PMOS 1/8 leaked 952 pA at the crossing and 1/16 481 pA,
+but needed about 1.03 V for 1 uA. The clamp is a 1/12 PMOS, which leaks
+640 pA at the crossing and needs about 0.95 V for 1 uA at slow. Against the
+2/8 device it lets iin rise to 0.927 V in place of 0.741 V at tt.

@@ -23,7 +23,8 @@ settling clocks after reset have passed. The datasheet is doc/datasheet.rst.
      dac_switch <----------------------------------------------------------------------------+
      dac_core: wide-swing cascode mirror with precise gain, Vk from one generator, drawn (L = 120 um units)
      bias: 1 uA from iref, 1:2 PMOS mirror (L = 135 um) with a gate-helper loop, vcm, dump follower, nbias
-     int_reset: shorts C1 and C2 while rst_n is low
+     int_reset: transmission gates short C1 and C2 while rst_n is low, clock running or not
+     input_clamp: PMOS diode from iin to x1, holds iin inside the supply in an overload
 
      q, clk, rst_n --> dsm_ctrl (rtl/dsm_ctrl.sv) --> bs, valid
 ```
@@ -31,7 +32,7 @@ settling clocks after reset have passed. The datasheet is doc/datasheet.rst.
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
-e2c6d8c with an empty HOME, on 2026-12-26, which ran `signoff run` on both
+dddd580 with an empty HOME, on 2026-12-26, which ran `signoff run` on both
 configurations. Both ended SIGNOFF PASS. The DAC core is drawn, and every testbench that
 holds it simulates its extraction (Magic, capacitance only).
 Every other block is simulated from its schematic. The SNDR comes from the
@@ -44,9 +45,9 @@ the timing requirements and the area.
 
 | Row | Limit | Result | Worst at | Source | Testbench |
 |---|---|---|---|---|---|
-| density_typical: bit-density error at 0.2, 1.0 and 1.8 uA, tt | <= 2 %FS | 0 %FS | tt, every input | schematic | density |
+| density_typical: bit-density error at 0.2, 1.0 and 1.8 uA, tt | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | schematic | density |
 | density: the same at every corner | <= 2 %FS | 0.67 %FS | fast, 1.8 uA | schematic | density |
-| density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.67 %FS | fast, 1.0 uA, draw 2 | schematic | density |
+| density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.67 %FS | fast, 1.8 uA, draw 1 | schematic | density |
 | dac_flatness: DAC current over vcm +-150 mV, 1.08 V | <= 0.3 % | 0.111 % | fast | extracted DAC core | dac |
 | noise: input-referred, 10 Hz to 1 kHz (.noise estimate, 1000 points a decade) | <= 60 pA | 41.0 pA | fast | schematic | noise |
 | noise_stretch | <= 45 pA | 41.0 pA | fast | schematic | noise |
@@ -56,13 +57,13 @@ the timing requirements and the area.
 | sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest of eight noise seeds | >= 76 dB | 82.2 dB (power mean 83.1 dB) | tt | model | model |
 | sndr_stretch | >= 82 dB | 82.2 dB | tt | model | model |
 | sndr_harmonic (own row): worst harmonic of the tone over the eight seeds, below the tone | >= 87 dB | 89.9 dB | fast | model | model |
-| model_agreement: model against transistors at 0.2, 1.0, 1.8 uA | <= 1.5 %FS | 0.33 %FS | tt and slow, 0.2 uA | model and schematic | agreement |
+| model_agreement: model against transistors at 0.2, 1.0, 1.8 uA | <= 1.5 %FS | 0 %FS | every corner and input | model and schematic | agreement |
 | logic_bench: failures of the self-checking testbench | 0 | 0 | no corner | RTL (Icarus) | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL (Icarus) | logic |
 | flow_violations: routing, DRC and antenna | 0 | 0 | slow and fast | routed dsm_ctrl | flow |
 | flow_setup_slack, 5 % derate | >= 0 ns | 9.20 ns | slow | routed dsm_ctrl | flow |
 | flow_hold_slack, 5 % derate | >= 0 ns | 0.129 ns | fast | routed dsm_ctrl | flow |
-| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 55.1 us | slow | schematic | powerup |
+| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 55.0 us | slow | schematic | powerup |
 | pm_bias (own row): bias gate-helper loop phase margin | >= 60 deg | 71.1 deg | fast | schematic | bias_loop |
 | polarity_above, polarity_below (own rows): q at x2 = vcm +- 5 mV | >= 0.9 vdd, <= 0.1 vdd | 1.00 vdd, 9.4e-6 vdd | fast | schematic | polarity |
 | dac_node_step (own row): DAC common-node step between states | <= 20 mV | 11.6 mV | fast | schematic | dac |
@@ -72,6 +73,10 @@ the timing requirements and the area.
 | DAC core DRC and LVS (signoff/dac_core.toml) | 0 errors, match | 0 errors, match | | drawn layout | drc, lvs |
 | dac_core_flatness (own row): DAC1 and DAC2 over a 0.44 to 0.87 V drain, 1.08 V | <= 0.3 % | 0.22 % | fast | extracted DAC core | dac_core |
 | latchup_tie_distance, wide_metal_spacing (own rows) | 0, 0 | 0, 0 | | drawn layout | rules |
+| reset_settle (own row): x1 - iin and x2 - vg2 10 us after rst_n falls, clock stopped | <= 5 mV | 2.25 mV | slow | schematic | reset |
+| iin_leakage (own row): current of the reset switches and input clamp into iin in operation | <= 1000 pA | 88 pA | fast | schematic | leakage |
+| overload_iin (own row): highest iin above vdd, 3 uA for 100 clocks | <= 0.1 V | -0.15 V (iin 0.928 V) | slow | schematic | overload |
+| overload_density (own row): 300 clocks from 50 after the overload, 1 uA | <= 2 %FS | 0 %FS | every corner | schematic | overload |
 
 Every row is met at every corner, the stretch rows too. The SNDR is set by the
 circuit noise and the photodiode's shot noise. The DAC switches were resized
@@ -116,7 +121,7 @@ The model testbench runs the tone with eight fixed noise seeds (1 to 8) at
 every corner, and the sndr row takes the lowest. In the CI run above the
 lowest is 82.2, 82.4 and 82.4 dB at tt, slow and fast, and the power mean
 (the SNDR of the mean noise and distortion power over the seeds) 83.1, 83.2
-and 83.0 dB. Seed 1 alone, which earlier testbenches used, gives 84.0 to
+and 83.1 dB. Seed 1 alone, which earlier testbenches used, gives 84.0 to
 84.2 dB. The model's output spectrum at tt, the worst corner for SNDR, for
 its lowest seed (seed 4), from the model testbench of the CI run above
 (model, 82.2 dB):
@@ -169,8 +174,8 @@ point at ff, -20 C, 1.32 V.
 ### Run time
 
 `make typical` takes 2 min 1 s on an idle core of this machine (commit
-6092202). The CI run above took 23 min 42 s on the 8 cores of this machine,
-while other simulations shared them (load average about 14). The model testbench takes about 1 minute a corner
+6092202). The CI run above took 26 min 33 s on the 8 cores of this machine,
+while other simulations shared them (load average 8 to 16). The model testbench takes about 1 minute a corner
 (its block simulations) and the agreement testbench 2 to 5 minutes (three
 whole-circuit transients side by side); the flow of dsm_ctrl takes under a
 minute.
@@ -238,7 +243,8 @@ the parameter file is one that the model testbench wrote
 | powerup | bias settling after the supply ramp with rst_n held low | powerup_settle |
 | polarity | comparator and latch with x2 at vcm +- 5 mV | polarity_above, polarity_below |
 | reset | whole circuit with the bias settled and the clock stopped: 2 uA into iin with DAC1 held on dump, the integrators let drift 0.35 to 0.7 V off, then rst_n falls | reset_settle |
-| leakage | DC: the reset switches off, x1 swept over vcm +-0.15 V and x2 over vcm +-0.25 V, iin held at vcm; the current they put into iin | iin_leakage |
+| leakage | DC: the reset switches off and the input clamp, x1 swept over vcm +-0.2 V and x2 over vcm +-0.3 V, iin held at vcm; the current they put into iin | iin_leakage |
+| overload | whole circuit as in density at 1 uA, 3 uA for 100 clocks after the 20 settling clocks, then 1 uA again; iin's peak, and the density of the 300 clocks from 50 clocks after the input returns | overload_iin, overload_density |
 | dac_charge | clock, comparator, latch, switch buffers and DAC with iin and vg2 held at vcm; the charge into iin in each clock for every pair of previous and present bits, with comparator inputs of 3 mV and 150 mV | dac_run_charge, dac_input_charge |
 | dac_core (signoff/dac_core.toml) | the DAC core alone from ideal 2 uA and 1 uA references, both outputs swept over 0.44 to 0.87 V at 1.08 V | dac_core_flatness |
 | model | block simulations at the corner (DAC and centring currents in both states, both integrators' transfer in place, R12, both OTAs' output ranges, the comparator's threshold and noise, DAC1's edge charges, the input-referred noise spectrum), then the model under Verilator for the 0.9 uA tone, 1024 + 65536 clocks | sndr, sndr_stretch |
