@@ -219,9 +219,9 @@ X2.
        fast.
      - reset testbench, row reset_settle (under 5 mV 10 us after rst_n falls
        with the clock stopped, from 0.3 V or more off): 2.25 mV at slow;
-       leakage testbench, row iin_leakage (1 nA or less): 54 pA at fast
-       (signoff sim of both testbenches at tt, slow and fast at commit
-       edf9fd6; schematic).
+       leakage testbench, row iin_leakage (1 nA or less, the reset switches
+       and the input clamp together): 88 pA at fast (CI run of commit
+       dddd580; schematic).
    * - W6
      - A 3 uA photocurrent for 100 clocks rails x1, and iin loses its virtual
        ground and rises to 1.66 to 1.69 V at tt (vdd 1.2 V), held only by the
@@ -234,4 +234,6 @@ X2.
      - overload testbench, rows overload_iin (iin at most vdd + 0.1 V) and
        overload_density (300 clocks from 50 after the input returns, within
        2 %FS), every corner; leakage testbench, row iin_leakage (reset
-       switches and clamp together, 1 nA or less).
+       switches and clamp together, 1 nA or less). In the CI run of commit
+       dddd580 (schematic): iin peaks at 0.928 V (slow, 0.15 V under vdd),
+       0 %FS after the overload, 88 pA of leakage at fast.
