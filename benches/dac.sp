@@ -6,6 +6,7 @@
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
+.include ../cells/dump_buffer.spice
 
 .param vdd=1.2
 .param qset=1
@@ -25,9 +26,10 @@ Rq qsrc q 1k
 Vqb qbsrc 0 {(1-qset)*vdd}
 Rqb qbsrc qb 1k
 
-Xbias vdd 0 iref vcm dump iref_dac ik vg2 nbias bias
+Xbias vdd 0 iref vcm iref_dac ik vg2 nbias bias
 Xcore iref_dac ik out1 out2 0 dac_core
 Xswitch vdd 0 q qb out1 out2 iin vg2 dump dac_switch
+Xdump vdd 0 nbias iin dump dump dump_buffer
 
 * virtual grounds
 * Both follow a copy of vcm, so vcm itself carries no load.

@@ -11,13 +11,15 @@ Bref iref 0 I = 1u*tanh(max(v(iref), 0)/50m)
 Rref iref 0 1G
 
 * bias and DAC, held toward iin (q = 1)
-Xbias vdd 0 iref vcm dump iref_dac ik vg2 nbias bias
+Xbias vdd 0 iref vcm iref_dac ik vg2 nbias bias
 Xdac iref_dac ik out1 out2 0 dac_core
 Vq q_src 0 {vdd}
 Rq q_src q 1k
 Vqb qb_src 0 0
 Rqb qb_src qb 1k
 Xswitch vdd 0 q qb out1 out2 iin vg2 dump dac_switch
+Xdump vdd 0 nbias iin dump dump dump_buffer
+XCdump dump 0 cap_cmim w=36.5u l=36.5u
 
 * photodiode, cathode at the supply; the servo sets its DC current
 * The testbench adds Iph, the ideal photocurrent.

@@ -2,6 +2,7 @@ verapulse input-referred noise testbench
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
+.include ../cells/dump_buffer.spice
 .include ../cells/ota.spice
 .include ../cells/strongarm.spice
 .include ../cells/int_reset.spice

@@ -3,6 +3,7 @@ verapulse power-up testbench
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
+.include ../cells/dump_buffer.spice
 .include ../cells/ota.spice
 .include ../cells/strongarm.spice
 .include ../cells/srlatch.spice

@@ -1,5 +1,5 @@
-* Bias: reference mirror, vcm, dump follower and nbias
-.subckt bias vdd vss iref vcm dump iref_dac ik icentre nbias
+* Bias: reference mirror, vcm and nbias
+.subckt bias vdd vss iref vcm iref_dac ik icentre nbias
 
 * reference mirror 1:2, L = 135 um for flicker noise
 XP0 iref pgate vdd vdd sg13_lv_pmos w=16u l=135u
@@ -11,8 +11,8 @@ XP2 iref_dac pgate vdd vdd sg13_lv_pmos w=16u l=135u
 * ff 85 C. As a plain diode, P0 would pass that out of iref and the DAC would
 * run 4 to 10 % low, so a follower drives pgate and the leakage goes to vss.
 XNh vdd iref pgate vss sg13_lv_nmos w=4u l=1u
-XNhs1 pgate nbias vss vss sg13_lv_nmos w=4u l=4u $ two units put the pgate pole near 80 kHz
-XNhs2 pgate nbias vss vss sg13_lv_nmos w=4u l=4u
+XNhs1 pgate hbias vss vss sg13_lv_nmos w=4u l=4u $ two units put the pgate pole near 80 kHz
+XNhs2 pgate hbias vss vss sg13_lv_nmos w=4u l=4u
 
 * helper loop compensation, 16.8 pF with a zero near 60 kHz
 * The resistor is rsil, not MOS. A MOS resistor here turned the supply ramp
@@ -52,9 +52,17 @@ XNcl iref vss iref vss sg13_lv_nmos w=1u l=1u
 * short copies, 1 uA each
 XPk ik pgate vdd vdd sg13_lv_pmos w=3.2u l=30u
 XPn nbias pgate vdd vdd sg13_lv_pmos w=3.2u l=30u
+XPh hbias pgate vdd vdd sg13_lv_pmos w=3.2u l=30u
 
 * nbias unit
 XNb nbias nbias vss vss sg13_lv_nmos w=4u l=4u
+
+* helper sink bias, a unit of its own
+* The OTAs, the comparator and the dump buffer kick nbias at every change of
+* q. With the helper sinks on nbias those kicks moved pgate, and so the DAC
+* current, for about 1 us after each rising edge: -0.2 fC a run of ones with
+* OTA1 in place at the slow corner.
+XNhb hbias hbias vss vss sg13_lv_nmos w=4u l=4u
 
 * low-headroom PMOS reference, about 0.5 uA
 * Use only identical 60/6 units here. In this model a 54 um wide device of
@@ -64,31 +72,9 @@ XNw2 nw nbias vss vss sg13_lv_nmos w=4u l=4u
 XPw pwide pwide vdd vdd sg13_lv_pmos w=60u l=6u
 XPc icentre pwide vdd vdd sg13_lv_pmos w=60u l=6u
 XPg fgate pwide vdd vdd sg13_lv_pmos w=60u l=6u
-XPgd dgate pwide vdd vdd sg13_lv_pmos w=60u l=6u
 
 * vcm, PMOS diode near its zero-TC point
 XNfr fgate fgate vcm vss sg13_lv_nmos w=60u l=10u
 XPz vss vss vcm vcm sg13_lv_pmos w=2u l=19u
-
-* dump follower gate, a replica of the vcm branch of its own
-* The follower's gate once sat on fgate with XNfr. Its gate-source charge
-* then moved fgate, and so vcm, by 1.5 to 1.8 mV at each change of q. On a
-* node of its own the step stays off vcm.
-* XNfd is 66 um wide, 1.1 times a follower unit: dump then sits a few mV
-* lower, which sets the charge a run of ones leaves on iin (dac_run_charge).
-* With the first switch sizes it read +0.30 fC at tt and -1.07 fC at fast at
-* 60 um, +0.75 and -0.40 fC at 68 um, and +0.65 and -0.56 fC at 66 um. The
-* switch sizes of dac_switch now balance what is left.
-XNfd dgate dgate vrep vss sg13_lv_nmos w=66u l=10u
-XPzd vss vss vrep vrep sg13_lv_pmos w=2u l=19u
-
-* dump follower, four units of the XNfr size
-XNf1 vdd dgate dump vss sg13_lv_nmos w=60u l=10u
-XNf2 vdd dgate dump vss sg13_lv_nmos w=60u l=10u
-XNf3 vdd dgate dump vss sg13_lv_nmos w=60u l=10u
-XNf4 vdd dgate dump vss sg13_lv_nmos w=60u l=10u
-
-* dump bleed, halves the follower's swing between states
-XNbl dump nbias vss vss sg13_lv_nmos w=4u l=4u
 
 .ends bias

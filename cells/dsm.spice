@@ -3,9 +3,10 @@
 
 * bias, DAC and steering
 * icentre lands on vg2, so DAC2's mean is cancelled
-Xbias vdd vss iref vcm dump iref_dac ik vg2 nbias bias
+Xbias vdd vss iref vcm iref_dac ik vg2 nbias bias
 Xdac iref_dac ik out1 out2 vss dac_core
 Xswitch vdd vss q qb out1 out2 iin vg2 dump dac_switch
+Xdump vdd vss nbias iin dump dump dump_buffer
 
 * integrators
 Xota1 vdd vss vcm iin x1 nbias ota
@@ -23,8 +24,8 @@ Xcmp vdd vss clk x2 vcmc outp outn nbias strongarm
 Xlatch vdd vss outn outp q qb srlatch
 
 * decoupling
-* dump takes DAC current at every change of q; 2 pF holds the follower's
-* output steady while it does.
+* The 2 pF on dump takes each change of q while the dump buffer answers,
+* and the buffer's compensation counts on it.
 XCvcm vcm vss cap_cmim w=52u l=52u
 XCdump dump vss cap_cmim w=36.5u l=36.5u
 XCsup1 vdd vss cap_cmim w=74.5u l=74.5u

@@ -9,7 +9,7 @@ Comparator threshold and hysteresis from slow ramps of x2, for the model
 * The comparator path as in the modulator: bias, the vcm tap, StrongARM and
 * latch, with the top level's wire loads and the switch buffers' load on q.
 .subckt chain vdd clk x2 vcm q
-Xbias vdd 0 iref vcm dump iref_dac ik icentre nbias bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias bias
 Xcore iref_dac ik out1 out2 0 dac_core
 Ecopy vcmcopy 0 vcm 0 1
 Vout1 vcmcopy out1 0
@@ -21,7 +21,6 @@ Xcmp vdd 0 clk x2 vcmc outp outn nbias strongarm
 Xlatch vdd 0 outn outp q qb srlatch
 Iref iref 0 1u
 Rref iref 0 1G
-Cw_dump dump 0 40f
 Cw_q q 0 30f
 Cw_qb qb 0 30f
 Cw_outp outp 0 10f

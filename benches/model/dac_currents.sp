@@ -13,9 +13,10 @@ Rq qsrc q 1k
 Vqb qbsrc 0 {(1-qset)*vdd}
 Rqb qbsrc qb 1k
 
-Xbias vdd 0 iref vcm dump iref_dac ik icentre nbias bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias bias
 Xcore iref_dac ik out1 out2 0 dac_core
 Xswitch vdd 0 q qb out1 out2 iin vg2 dump dac_switch
+Xdump vdd 0 nbias iin dump dump dump_buffer
 
 * virtual grounds at a copy of vcm, each current in a source of its own
 Ecopy vcmcopy 0 vcm 0 1

@@ -7,7 +7,7 @@ Iref iref 0 1u
 Rref iref 0 1g
 
 * bias with the DAC core as its load, DAC outputs held at vcm
-Xbias vdd 0 iref vcm dump iref_dac ik icentre nbias bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias bias
 Xcore iref_dac ik out1 out2 0 dac_core
 Ecopy vcmcopy 0 vcm 0 1
 Vout1 vcmcopy out1 0
