@@ -12,17 +12,18 @@ XNq2 gq qn vss vss sg13_lv_nmos w=0.3u l=0.5u $ weak, slow fall for make before 
 * qb buffer
 XPb1 qbn qb vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XPq1
 XNb1 qbn qb vss vss sg13_lv_nmos w=0.5u l=0.13u $ as XNq1
-XPb2 gqb qbn vdd vdd sg13_lv_pmos w=1u l=0.3u $ slower than XPq2, XS2 takes DAC1 late at a falling bit
+XPb2 gqb qbn vdd vdd sg13_lv_pmos w=2u l=0.13u $ as XPq2
 XNb2 gqb qbn vss vss sg13_lv_nmos w=0.3u l=0.5u $ as XNq2
 
 * DAC1 pair
-* These sizes set the charge that a run of ones leaves on iin (dac_run_charge).
-* Because dump sits up to 15 mV away from vcm, out1 steps at each edge, and
-* the switches' channel charge and gate kick land on iin unevenly. Check
-* dac_charge at tt, slow and fast after any change, because a factor of 2 on
-* either switch moves the run charge by up to 3 fC.
-XS1 iin gq out1 vss sg13_lv_nmos w=0.6u l=0.42u $ weaker than XS2 to offset dump's low level at q = 0
-XS2 dump gqb out1 vss sg13_lv_nmos w=0.98u l=0.26u $ same area as XS1, 0.25 um2 keeps the channel charge low
+* The pair and its drivers are equal. The dump buffer holds dump at the
+* level iin takes at q = 1, so out1 does not step at the edges.
+* At the slow corner both switches pass 2 uA in weak inversion, and out1 sits
+* a gate-source voltage below vdd. Their threshold mismatch then steps out1
+* between the states (12 mV rms at 0.6/0.42 um, 2.8 mV at 2/2 um), and every
+* run of ones carried that step's charge from iin (up to 0.7 fC in three draws).
+XS1 iin gq out1 vss sg13_lv_nmos w=2u l=2u $ 4 um2 for matching
+XS2 dump gqb out1 vss sg13_lv_nmos w=2u l=2u $ matches XS1
 
 * DAC2 pair
 XS3 dump gq out2 vss sg13_lv_nmos w=0.6u l=0.42u $ small, less kick on dump while DAC1 switches
