@@ -10,8 +10,8 @@ EDGE = 1e-9
 BITS = [0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 0]
 
 
-def record(bits, on_delay, off_delay, period=PERIOD, clock_high_first=False):
-    """Clock, q and DAC current as piecewise-linear breakpoints, sampled at all of them.
+def record(bits, on_delay, off_delay, period=PERIOD, clock_high_first=False, extra=()):
+    """Clock, q and DAC current as piecewise-linear breakpoints, sampled at all of them and at extra.
 
     The clock passes half the supply rising at period/2 + k period (or falls there, with clock_high_first);
     after the edge that decides bit k the current steps to CURRENT or 0 at
@@ -33,7 +33,7 @@ def record(bits, on_delay, off_delay, period=PERIOD, clock_high_first=False):
     clock.append((end + period / 2, clock[-1][1]))
     q.append((end + period / 2, q[-1][1]))
     current.append((end + period / 2, current[-1][1]))
-    time = sorted({t for signal in (clock, q, current) for t, _ in signal})
+    time = sorted({t for signal in (clock, q, current) for t, _ in signal} | set(extra))
 
     def sample(points):
         moments, values = zip(*points)
@@ -78,12 +78,25 @@ def test_windows_start_at_rising_edges():
     assert inverted[(0, 1)] != pytest.approx(straight[(0, 1)], rel=1e-3, abs=0)
 
 
-@pytest.mark.parametrize("small, large", [((1e-15, -1e-15, 0.5e-15), (3e-15, -2e-15, -2.5e-15)),
-                                          ((3e-15, -2e-15, -2.5e-15), (1e-15, -1e-15, 0.5e-15))])
+SMALLER = (1e-15, -1e-15, 0.5e-15)
+LARGER = (3e-15, -2e-15, -2.5e-15)
+STEADY = (0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("small, large", [(SMALLER, LARGER), (LARGER, SMALLER)])
 def test_worst_in_either_order(small, large):
-    found = dac_charge.figures({"small": small, "large": large})
+    found = dac_charge.figures({"small": small, "large": large}, {"small": STEADY, "large": STEADY})
     assert found["run_fc"] == pytest.approx(2.5)
     assert found["input_fc"] == pytest.approx(2.0)
+    assert found["run_held_fc"] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("small, large", [(SMALLER, LARGER), (LARGER, SMALLER)])
+def test_held_worst_in_either_order(small, large):
+    found = dac_charge.figures({"small": STEADY, "large": STEADY}, {"small": small, "large": large})
+    assert found["run_held_fc"] == pytest.approx(2.5)
+    assert found["run_held_small_fc"] == pytest.approx(small[2] * 1e15)
+    assert found["run_fc"] == pytest.approx(0, abs=1e-12)
 
 
 def test_missing_pair_fails():
@@ -96,10 +109,20 @@ def test_too_short_fails():
         means_of(bits=BITS[:6], skip=5)
 
 
-def write_table(path, bits=BITS, garble=False):
-    time, clock, q, current = record(bits, 3e-9, 1e-9)
-    lines = ["time v(clk) v(q_s) i(vin_s) v(q_l) i(vin_l)"]
-    lines += [f"{t:.12e} {c:.6e} {v:.6e} {i:.6e} {v:.6e} {i:.6e}" for t, c, v, i in zip(time, clock, q, current)]
+HEADER = "time v(clk) v(q_s) i(vin_s) v(q_l) i(vin_l) v(q_hs) i(vhold_s) v(q_hl) i(vhold_l)"
+
+
+def write_table(path, bits=BITS, garble=False, header=HEADER, held_bits=BITS):
+    """Ideal chains with a 3 ns turn-on and 1 ns turn-off delay, held chains the other way round.
+
+    Both are sampled at the breakpoints of both, so they share one time column.
+    """
+    grid = record(bits, 3e-9, 1e-9)[0] + record(held_bits, 1e-9, 3e-9)[0]
+    time, clock, q, current = record(bits, 3e-9, 1e-9, extra=grid)
+    _, _, held_q, held_current = record(held_bits, 1e-9, 3e-9, extra=grid)
+    lines = [header]
+    lines += [f"{t:.12e} {c:.6e} {v:.6e} {i:.6e} {v:.6e} {i:.6e} {hv:.6e} {hi:.6e} {hv:.6e} {hi:.6e}"
+              for t, c, v, i, hv, hi in zip(time, clock, q, current, held_q, held_current)]
     if garble:
         lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -112,6 +135,20 @@ def test_command_prints_figures(tmp_path, capsys):
     assert float(printed["run_fc"]) == pytest.approx(4.0, rel=1e-3, abs=0)
     assert float(printed["run_small_fc"]) == pytest.approx(-4.0, rel=1e-3, abs=0)
     assert float(printed["input_fc"]) == pytest.approx(0, abs=1e-6)
+    # the held chains turn on sooner than they turn off, so their run charge has the other sign
+    assert float(printed["run_held_small_fc"]) == pytest.approx(4.0, rel=1e-3, abs=0)
+    assert float(printed["run_held_fc"]) == pytest.approx(4.0, rel=1e-3, abs=0)
+
+
+def test_command_names_a_chain_that_never_decides_a_one(tmp_path, capsys):
+    write_table(tmp_path / "charge.txt", held_bits=[0] * len(BITS))
+    assert dac_charge.main([str(tmp_path / "charge.txt"), "--vdd", "1.2", "--skip", "1"]) == 1
+    assert "v(q_hs)" in capsys.readouterr().err
+
+
+def test_command_fails_without_held_chains(tmp_path):
+    write_table(tmp_path / "charge.txt", header=HEADER.replace("i(vhold_l)", "i(vhold_x)"))
+    assert dac_charge.main([str(tmp_path / "charge.txt"), "--vdd", "1.2", "--skip", "1"]) == 1
 
 
 def test_command_fails_on_garbled_line(tmp_path):
