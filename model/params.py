@@ -228,9 +228,9 @@ def comparator(folder, header, netlist, vdd):
 
 
 def dac1_edges(folder, header, netlist, vdd):
-    """DAC1's extra sunk charge at each edge, for a small and a large comparator input."""
+    """DAC1's extra sunk charge at each edge, for a small and a large comparator input, with OTA1 holding iin."""
     place, _ = run(ROOT / "benches" / "dac_charge.sp", folder, header, netlist)
-    columns = {"small": ("v(q_s)", "i(vin_s)"), "large": ("v(q_l)", "i(vin_l)")}
+    columns = dac_charge.HELD_COLUMNS
     table = read_table(place / "charge.txt", ["v(clk)", *(name for pair in columns.values() for name in pair)])
     found = {"edge_small_v": EDGE_SMALL_V, "edge_large_v": EDGE_LARGE_V}
     for name, (q, current) in columns.items():
