@@ -14,9 +14,9 @@ Vsup vdd 0 {vdd}
 Iref iref 0 1u
 Rref iref 0 1G
 
-* vcm from the bias cell, DAC on dump
-Xbias vdd 0 iref vcm dump iref_dac ik icentre nbias bias
-Xdac iref_dac ik dump dump 0 dac_core
+* vcm from the bias cell, DAC drains on the supply
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias bias
+Xdac iref_dac ik vdd vdd 0 dac_core
 
 * iin held at vcm, both outputs swept about it
 Ehold iin_src 0 vcm 0 1
