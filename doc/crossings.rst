@@ -54,191 +54,305 @@ follows the passives, though no HBT is used.
 Results
 -------
 
-Every column is a figure that a row of the sign-off configuration judges, with
-the row's limit, in signoff's words, under its name. A figure marked (miss) is
-one that signoff sim reports missed by a row that gates, and one marked
-(stretch) is missed only by a stretch row, which gates nothing. Where a
-testbench prints a figure several times, the table shows the one that signoff
-names as the worst. A dash stands for a run that gave no figure.
+The figures come from ``make crossings``, run on 2026-12-26 at commit 7a3db58
+with uncommitted changes, which runs one ``signoff sim`` for each testbench at
+each crossing with ``--samples 0``, so rows with mismatch samples are not
+judged here. Each row, limit, figure and verdict below is copied from the table
+that signoff sim wrote for the run (spec/table.md), and a figure that signoff
+did not report met is followed by its verdict. Rows that the specification
+binds at the typical corner alone are shown for comparison. A dash stands for a
+run that gave no figure.
 
 .. list-table::
-   :header-rows: 2
+   :header-rows: 1
 
-   * - Crossing
-     - powerup.settle_us (us)
-     - bias_loop.pm_deg (deg)
-     - dac.node_step_mv (mV)
-     - dac.vcm_v (V)
-     - dac.flatness_pct (%)
-     - noise.in_pa (pA)
-     - stability.pm1_deg (deg)
-     - stability.pm2_deg (deg)
-     - polarity.q_above (x vdd)
-     - polarity.q_below (x vdd)
-     - dac_charge.run_fc (fC)
-     - dac_charge.input_fc (fC)
-     - model.sndr_db (dB)
-     - density.error_pct (%FS)
-     - density.power_uw (uW)
-   * - limit
+   * - Testbench
+     - Row
+     - Limit
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - tt_rc_bcs
+     - tt_rc_wcs
+     - slow_rc_bcs
+     - fast_rc_wcs
+   * - powerup
+     - Bias settling after vdd reaches 1.08 V; the density testbench releases rst_n 80 us after that (transistors) (us)
      - at most 80
+     - 68.676
+     - 63.099
+     - 49.224
+     - 46.772
+     - 61.435
+     - 42.552
+     - 71.869
+   * - bias_loop
+     - Phase margin of the bias cell's gate-helper loop (schematic) (deg)
      - at least 60
+     - 77.923
+     - 76.695
+     - 76.531
+     - 71.117
+     - 82.722
+     - 70.935
+     - 82.329
+   * - dump_loop
+     - Phase margin of the dump buffer's loop with 2 pF on dump, DAC1 on dump and on iin (schematic) (deg)
+     - at least 60
+     - 72.766
+     - 72.615
+     - 69.519
+     - 66.395
+     - 75.846
+     - 65.301
+     - 77.408
+   * - dac
+     - DAC current change over VG +-150 mV, 1.08 V (extracted DAC core) (%)
+     - at most 0.3
+     - 0.041505
+     - 0.13472
+     - 0.088659
+     - 0.058805
+     - 0.058804
+     - 0.023835
+     - 0.13471
+   * - dac
+     - DAC common-node step between q = 1 and q = 0 (transistors) (mV)
      - at most 20
+     - 1.7339
+     - 4.2864
+     - 3.5826
+     - 3.7513
+     - 3.7513
+     - 0.48075
+     - 4.9055
+   * - dac
+     - vcm from the bias cell (transistors) (V)
      - at least 0.62, at most 0.75
-     - at most 0.3 at vdd=1.08
-     - at most 60; at most 45 (stretch)
+     - 0.73546
+     - 0.64322
+     - 0.63846
+     - 0.68999
+     - 0.68999
+     - 0.71769
+     - 0.65125
+   * - noise
+     - Input-referred circuit noise, 10 Hz to 1 kHz, .noise estimate (schematic) (pA)
+     - at most 60
+     - 40.83
+     - 40.945
+     - -
+     - 40.063
+     - 40.292
+     - 39.291
+     - 41.207
+   * - noise
+     - Input-referred circuit noise, stretch (pA)
+     - at most 45
+     - 40.83
+     - 40.945
+     - -
+     - 40.063
+     - 40.292
+     - 39.291
+     - 41.207
+   * - stability
+     - First integrator OTA phase margin (schematic) (deg)
      - at least 60
+     - 72.634
+     - 72.36
+     - -
+     - 67.468
+     - 76.241
+     - 67.298
+     - 77.041
+   * - stability
+     - Second integrator OTA phase margin (schematic) (deg)
      - at least 60
-     - at least 0.9
-     - at most 0.1
-     - at most 1
-     - at most 1
-     - at least 76; at least 82 (stretch)
-     - at most 2 at iin=1e-06
-     - at most 100 at iin=1e-06
-   * - ss_hot_low
-     - 68.83
-     - 78.1
-     - 10.6
-     - 0.7355
-     - 0.02442
-     - 43.25
-     - 73.37
-     - 97.99
-     - 1
-     - 2.352e-07
-     - 0.7402
-     - 0.7703
-     - 80.55 (stretch)
-     - 0.3333
-     - 38.73
-   * - ff_hot_low
-     - 63.16
-     - 76.87
-     - 8.687
-     - 0.6431
-     - 0.1114
-     - 43.42
-     - 73.14
-     - 98.85
-     - 1
-     - 1.166e-05
-     - 0.2507
-     - 0.3778
-     - 83.49
-     - 0.3333
-     - 40.17
-   * - ff_cold_high
-     - 49.2
-     - 76.68
-     - 3.672
-     - 0.6384
-     - 0.06953
-     - 41.64
-     - 71.84
-     - 98.1
-     - 1
-     - 2.925e-07
-     - 0.5973
-     - 0.3128
-     - 82.52
-     - 0.3333
-     - 49.06
-   * - tt_rc_bcs
-     - 46.93
-     - 71.29
-     - 3.603
-     - 0.69
-     - 0.04152
-     - 42.45
-     - 68.23
-     - 93.66
-     - 1
-     - 1.678e-07
-     - 0.1202
-     - 0.4107
-     - 84.25
-     - 0
-     - 43.75
-   * - tt_rc_wcs
-     - 61.63
-     - 82.89
-     - 3.603
-     - 0.69
-     - 0.04152
-     - 42.7
-     - 77
-     - 102.5
-     - 1
-     - 1.678e-07
-     - 0.1643
-     - 0.4486
-     - 84.11
-     - 0.3333
-     - 43.75
-   * - slow_rc_bcs
-     - 42.8
-     - 71.11
-     - 1.583
-     - 0.7177
-     - 0.01081
-     - 41.61
-     - 68.05
-     - 92.62
-     - 1
-     - 1.662e-08
-     - 0.1144
-     - 0.8959
-     - 83.65
-     - 0.3333
-     - 38.14
-   * - fast_rc_wcs
-     - 71.87
-     - 82.48
-     - 11.61
-     - 0.6512
-     - 0.1114
-     - 43.71
-     - 77.8
+     - 97.96
+     - 98.826
+     - -
+     - 93.628
+     - 102.51
+     - 92.591
      - 103.9
+   * - polarity
+     - q with x2 = vcm + 5 mV (transistors) (x vdd)
+     - at least 0.9
      - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - polarity
+     - q with x2 = vcm - 5 mV (transistors) (x vdd)
+     - at most 0.1
+     - 2.3518e-07
+     - 1.1665e-05
+     - 2.9253e-07
+     - 1.6776e-07
+     - 1.6776e-07
+     - 1.6616e-08
      - 9.373e-06
-     - 0.102
-     - 0.3002
-     - 83.78
-     - 0.3333
-     - 49.84
-
-How the figures were made
--------------------------
-
-The figures come from ``make crossings``, run on 2026-12-26 at commit c0f4b17
-with uncommitted changes. It ran one ``signoff sim`` for each testbench at each
-crossing, so that a run that fails leaves the figures of the others in their
-own ``values.csv``. BENCH and CORNER stand for the testbench and the crossing:
-
-For the testbenches powerup, bias_loop, dac, noise, stability, polarity,
-dac_charge and model:
-
-::
-
-   signoff sim crossings/verapulse.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/BENCH/CORNER
-
-For the testbench density:
-
-::
-
-   signoff sim crossings/verapulse.toml BENCH --corner CORNER --at iin=1e-6 --samples 0 -j 1 --out build/crossings/BENCH/CORNER
-
-The DAC core is simulated from its extracted layout (Magic, capacitance only)
-in the testbenches powerup, bias_loop, dac, noise, stability, dac_charge, model
-and density. Every other block is simulated from its schematic. No crossing is
-run with mismatch samples, so the row density_mismatch is not judged here. The
-rows density_typical and power bind only at the corners named in the
-specification, so at the crossings these figures are for comparison.
+   * - dac_charge
+     - Charge that DAC1 adds to iin with each run of ones, from its two edges, for a small and a large comparator input (transistors) (fC)
+     - at most 1
+     - 0.0063
+     - 0.1831
+     - 0.2482
+     - 0.2532
+     - 0.2519
+     - 0.0165
+     - 0.2255
+   * - dac_charge
+     - Change of DAC1's charge at an edge between a 3 mV and a 150 mV comparator input (transistors) (fC)
+     - at most 1
+     - 0.7632
+     - 0.3676
+     - 0.1816
+     - 0.3524
+     - 0.3511
+     - 0.8542
+     - 0.2437
+   * - dac_charge
+     - Charge that DAC1 adds to iin with each run of ones, with iin held by OTA1 in place, for a small and a large comparator input (transistors) (fC)
+     - at most 0.3
+     - 0.08
+     - 0.0712
+     - 0.1102
+     - 0.0964
+     - 0.0862
+     - 0.0777
+     - 0.0827
+   * - reset
+     - Larger of x1 - iin and x2 - vg2 10 us after rst_n falls, clock stopped, from 0.3 V or more with 2 uA through the C1 switch (transistors) (mV)
+     - at most 5
+     - 1.6426
+     - 1.2338
+     - 1.2595
+     - 1.6852
+     - 1.6854
+     - 2.251
+     - 1.0006
+   * - leakage
+     - Current that the reset switches and the input clamp put into iin in operation, x1 within vcm +-0.2 V and x2 within vcm +-0.3 V (transistors) (pA)
+     - at most 1000
+     - 23.901
+     - 360.58
+     - 7.0073
+     - 5.5117
+     - 5.5117
+     - 0.17373
+     - 88.136
+   * - model
+     - SNDR, 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks (model) (dB)
+     - at least 76
+     - 82.3
+     - 82.448
+     - -
+     - 82.444
+     - 82.487
+     - 82.056
+     - 82.12
+   * - model
+     - SNDR, stretch (model) (dB)
+     - at least 82
+     - 82.3
+     - 82.448
+     - -
+     - 82.444
+     - 82.487
+     - 82.056
+     - 82.12
+   * - model
+     - Worst harmonic of the 0.9 uA tone below the tone, worst of eight noise seeds (model) (dB)
+     - at least 87
+     - 90.246
+     - 89.684
+     - -
+     - 90.987
+     - 89.739
+     - 90.379
+     - 89.44
+   * - model
+     - SNDR, power mean of the eight noise seeds (model, the testbench's sndr.txt) (dB)
+     - no limit
+     - 83.04
+     - 83.09
+     - -
+     - 83.20
+     - 83.20
+     - 82.85
+     - 82.95
+   * - density
+     - Bit-density error at 0.2, 1.0 and 1.8 uA, typical (transistors) (%FS)
+     - at most 2
+     - 0.33333
+     - 0.33333
+     - 0
+     - 0
+     - 0.33333
+     - 0
+     - 0.66667
+   * - density
+     - Bit-density error at 0.2, 1.0 and 1.8 uA, every corner (transistors) (%FS)
+     - at most 2
+     - 0.33333
+     - 0.33333
+     - 0
+     - 0
+     - 0.33333
+     - 0
+     - 0.66667
+   * - density
+     - Total power at 1 uA input, typical (transistors) (uW)
+     - at most 100
+     - 40.466
+     - 41.938
+     - 51.159
+     - 45.649
+     - 45.662
+     - 39.853
+     - 51.991
+   * - overload
+     - Highest iin above vdd with 3 uA in for 100 clocks, 1 uA before and after (transistors) (V)
+     - at most 0.1
+     - -0.10834
+     - -0.19834
+     - -0.43976
+     - -0.2728
+     - -0.27281
+     - -0.15219
+     - -0.39909
+   * - overload
+     - Bit-density error at 1 uA over 300 clocks from 50 clocks after a 3 uA overload (transistors) (%FS)
+     - at most 2
+     - 0
+     - 0.33333
+     - 0.66667
+     - 0.33333
+     - 1.3333
+     - 0.33333
+     - 1
 
 Misses and runs with no figure
 ------------------------------
 
-- ss_hot_low, model testbench: model.sndr_db is 80.55 dB, against at least 82
-  dB (row sndr_stretch, a stretch row, which gates nothing).
+- ff_cold_high, noise testbench: no figure for the row 'Input-referred circuit
+  noise, 10 Hz to 1 kHz, .noise estimate (schematic)' (not measured).
+- ff_cold_high, noise testbench: no figure for the row 'Input-referred circuit
+  noise, stretch' (not measured (stretch)).
+- ff_cold_high, stability testbench: no figure for the row 'First integrator
+  OTA phase margin (schematic)' (not measured).
+- ff_cold_high, stability testbench: no figure for the row 'Second integrator
+  OTA phase margin (schematic)' (not measured).
+- ff_cold_high, model testbench: no figure for the row 'SNDR, 0.9 uA peak at
+  101.5625 Hz on 1 uA, 65536 clocks (model)' (not measured).
+- ff_cold_high, model testbench: no figure for the row 'SNDR, stretch (model)'
+  (not measured (stretch)).
+- ff_cold_high, model testbench: no figure for the row 'Worst harmonic of the
+  0.9 uA tone below the tone, worst of eight noise seeds (model)' (not
+  measured).
+- ff_cold_high, model testbench: the model testbench wrote no sndr.txt.

@@ -10,8 +10,8 @@ ones in the bitstream is Iin / 2 uA. The DAC is a wide-swing cascode mirror
 with precise gain, whose cascodes take their gate from one diode-connected
 generator, so both mirror drains sit at equal voltages. It is drawn as a
 common-centroid array. Clocked at 512 kHz, the modulator digitises 10 Hz to
-1 kHz with 82.2 dB SNDR at the worst corner, the lowest of eight noise
-seeds (83.1 to 83.2 dB in power mean over the corners). The digital block dsm_ctrl
+1 kHz with 82.1 dB SNDR at the worst corner, the lowest of eight noise
+seeds (82.9 to 83.3 dB in power mean over the corners). The digital block dsm_ctrl
 retimes the bitstream and marks the samples that a decimator may use.
 
 Block diagram
@@ -30,7 +30,8 @@ Block diagram
                    |                                                     (clk, vcm tap)      |
      dac_switch <----------------------------------------------------------------------------+
      dac_core: wide-swing cascode mirror with precise gain, Vk from one generator, drawn
-     bias: 1 uA from iref, 1:2 PMOS mirror with a gate-helper loop, vcm, dump follower, nbias
+     bias: 1 uA from iref, 1:2 PMOS mirror with a gate-helper loop, vcm, nbias
+     dump_buffer: two-stage amplifier that holds dump at iin's level, so DAC1 steps between equal voltages
      int_reset: transmission gates short C1 and C2 while rst_n is low, clock running or not
      input_clamp: PMOS diode from iin to x1, holds iin inside the supply in an overload
 
@@ -109,7 +110,7 @@ Timing requirements
 
 At power-up the bias must settle before the integrators are released. rst_n
 must therefore stay low for at least 80 us after vdd has passed 1.08 V. The
-bias settles in 55.0 us at the worst corner and in 71.9 us at the worst
+bias settles in 54.9 us at the worst corner and in 71.9 us at the worst
 crossing of the ranges (ff, 85 C, 1.32 V with the passives at wcs), which
 leaves 8.1 us of margin. The density testbench ramps the supply in 10 us and
 releases rst_n at 90 us, 80 us (slow) to 81.8 us (fast) after the supply
@@ -145,7 +146,7 @@ Results
 -------
 
 Every figure below comes from one CI run: ``.ci/run`` on a clean clone of
-commit dddd580 with an empty HOME, which ran ``signoff run`` on
+commit 7a3db58 with an empty HOME, which ran ``signoff run`` on
 signoff/verapulse.toml and signoff/dac_core.toml. Each row takes its worst
 case over the corners tt, slow (ss, -20 C, 1.08 V, passives wcs) and fast (ff,
 85 C, 1.32 V, passives bcs). The source says what was simulated. Schematic
@@ -185,7 +186,7 @@ ended SIGNOFF PASS.
      - density
    * - dac_flatness: DAC current over vcm +-150 mV, 1.08 V
      - <= 0.3 %
-     - 0.111 %
+     - 0.135 %
      - fast
      - extracted DAC core
      - dac
@@ -204,7 +205,7 @@ ended SIGNOFF PASS.
      - noise
    * - pm_int1: first integrator phase margin
      - >= 60 deg
-     - 68.7 deg
+     - 68.0 deg
      - fast
      - schematic
      - stability
@@ -216,27 +217,27 @@ ended SIGNOFF PASS.
      - stability
    * - power: total at 1 uA, tt
      - <= 100 uW
-     - 43.7 uW
+     - 45.7 uW
      - tt
      - schematic
      - density
    * - sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest
        of eight noise seeds
      - >= 76 dB
-     - 82.2 dB (power mean 83.1 dB)
-     - tt
+     - 82.1 dB (power mean 82.9 dB)
+     - fast
      - model
      - model
    * - sndr_stretch
      - >= 82 dB
-     - 82.2 dB
-     - tt
+     - 82.1 dB
+     - fast
      - model
      - model
    * - sndr_harmonic (own row): worst harmonic of the tone over the eight
        seeds, below the tone
      - >= 87 dB
-     - 89.9 dB
+     - 89.7 dB
      - fast
      - model
      - model
@@ -278,16 +279,23 @@ ended SIGNOFF PASS.
      - flow
    * - powerup_settle (own row): bias settled after vdd reaches 1.08 V
      - <= 80 us
-     - 55.0 us
+     - 54.9 us
      - slow
      - schematic
      - powerup
    * - pm_bias (own row): bias gate-helper loop phase margin
      - >= 60 deg
-     - 71.1 deg
+     - 70.9 deg
      - fast
      - schematic
      - bias_loop
+   * - pm_dump (own row): dump buffer loop phase margin, DAC1 on dump and on
+       iin
+     - >= 60 deg
+     - 67.7 deg
+     - fast
+     - schematic
+     - dump_loop
    * - polarity_above, polarity_below (own rows): q at x2 = vcm +- 5 mV
      - >= 0.9 vdd, <= 0.1 vdd
      - 1.00 vdd, 9.4e-6 vdd
@@ -296,7 +304,7 @@ ended SIGNOFF PASS.
      - polarity
    * - dac_node_step (own row): DAC common-node step between states
      - <= 20 mV
-     - 11.6 mV
+     - 4.9 mV
      - fast
      - schematic
      - dac
@@ -308,14 +316,28 @@ ended SIGNOFF PASS.
      - dac
    * - dac_run_charge (own row): DAC1 charge of each run of ones
      - <= 1 fC
-     - 0.14 fC
+     - 0.25 fC
      - tt
      - schematic
      - dac_charge
    * - dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input
      - <= 1 fC
-     - 0.91 fC
+     - 0.84 fC
      - slow
+     - schematic
+     - dac_charge
+   * - dac_run_charge_held (own row): the same with iin held by OTA1 in
+       place
+     - <= 0.3 fC
+     - 0.097 fC
+     - fast
+     - schematic
+     - dac_charge
+   * - dac_run_charge_mismatch (own row): the same with 3 mismatch draws,
+       20 mV small input
+     - <= 0.5 fC
+     - 0.34 fC
+     - fast, draw 3
      - schematic
      - dac_charge
    * - DAC core DRC and LVS (signoff/dac_core.toml)
@@ -359,22 +381,34 @@ ended SIGNOFF PASS.
    * - overload_density (own row): 300 clocks from 50 after the overload,
        1 uA
      - <= 2 %FS
-     - 0 %FS
-     - every corner
+     - 0.33 %FS
+     - fast
      - schematic
      - overload
 
 Every row is met at every corner, the stretch rows too. The model testbench
 runs the tone with the noise seeds 1 to 8 at every corner. The lowest SNDR is
-82.2, 82.4 and 82.4 dB at tt, slow and fast, and the power mean (the SNDR of
-the mean noise and distortion power) 83.1, 83.2 and 83.1 dB, set by the
+82.6, 82.5 and 82.1 dB at tt, slow and fast, and the power mean (the SNDR of
+the mean noise and distortion power) 83.3, 83.2 and 82.9 dB, set by the
 circuit noise (40 pA fitted in band) and the photodiode's shot noise (17.8 pA
 at 1 uA). Seed 1 alone gives 84.0 to 84.2 dB, which earlier releases quoted.
-The worst harmonic over the eight runs is 89.9 dB below the tone (fast). The
-two edges of DAC1 cancel to 0.14 fC or less for each run of ones. At the
-crossings of the ranges (doc/crossings.rst, made with one seed) the edges
-cancel less well, and the stretch is missed at one of them (80.5 dB at ss,
-85 C, 1.08 V, where a run of ones adds 0.74 fC).
+The worst harmonic over the eight runs is 89.7 dB below the tone (fast).
+dump is held at iin's level by the dump buffer, so with iin held by OTA1 in
+place the two edges of DAC1 cancel to 0.1 fC or less for each run of ones,
+and to 0.34 fC in three mismatch draws, with equal DAC1 switches. At the
+crossings of the ranges (doc/crossings.rst) the lowest SNDR is 82.1 to
+82.5 dB and a run of ones adds 0.11 fC at most; at ff, -20 C, 1.32 V the
+small-signal testbenches find no operating point, an open case listed in
+signoff/pending.
+
+The input range over which neither integrator reaches its output limit comes
+from ``make linearity`` at commit 7a3db58 (model, doc/linearity.rst): 0.02 to
+1.96 uA at tt, 0.02 to 1.94 uA at slow and 0.04 to 1.94 uA at fast. Inside
+it the density error over 300 clocks is at most 0.67 %FS (fast, 0.14 uA).
+At the inputs outside it, 0 uA and the top 0.04 to 0.06 uA of the range, one
+integrator clips for part of the run, and the error over 300 clocks stays
+within 0.33 %FS at tt and slow and 0.67 %FS at fast. The full 0 to 2 uA meets
+the density rows, but its ends are taken with an integrator at its limit.
 
 Four planted faults are caught in the same run: the Vk generator's current
 source drawn with L = 300 um (dac_flatness fails at every corner), DAC2's
@@ -406,12 +440,12 @@ schematic.
      - 0.651
    * - DAC1 sunk from iin, q = 1 (uA)
      - 2.0052
-     - 2.0046
-     - 1.9958
+     - 2.0050
+     - 1.9954
    * - DAC1 sunk from iin, q = 0 (pA)
-     - 0.09
-     - 0.01
-     - 0.53
+     - 6.69
+     - 2.21
+     - 21.40
    * - DAC2 sunk from vg2, q = 0 (uA)
      - 1.0026
      - 1.0024
@@ -422,8 +456,8 @@ schematic.
      - 0.53
    * - centring current into vg2, either state (uA)
      - 0.5512
-     - 0.5065
-     - 0.5965
+     - 0.5066
+     - 0.5967
    * - R12 (kohm)
      - 156.0
      - 152.0
@@ -431,14 +465,14 @@ schematic.
    * - C1 in place, from the photocurrent to x1 (pF)
      - 50.04
      - 55.02
-     - 45.02
+     - 45.03
    * - first integrator leak G1 (pS)
-     - 76
-     - 27
-     - 538
+     - 67
+     - 24
+     - 445
    * - C2 in place, from x1 through R12 to x2 (pF)
      - 40.58
-     - 44.58
+     - 44.59
      - 36.59
    * - second integrator leak G2 (nS)
      - 0.75
@@ -453,9 +487,9 @@ schematic.
      - 78.7
      - 76.3
    * - second pole of each integrator (MHz)
-     - 1.34, 1.19
-     - 1.36, 1.20
-     - 1.28, 1.16
+     - 1.33, 1.20
+     - 1.35, 1.21
+     - 1.28, 1.17
    * - x1 range, OTA1 into R12 (V from vcm)
      - -0.59 to +0.45
      - -0.62 to +0.31
@@ -473,23 +507,23 @@ schematic.
      - 126
      - 164
    * - DAC1 extra charge at a rising edge of q, 3 mV and 150 mV input (fC)
-     - -3.03, -2.60
-     - -5.15, -4.24
-     - -2.61, -2.33
+     - -8.40, -8.06
+     - -7.60, -6.76
+     - -11.97, -11.73
    * - DAC1 extra charge at a falling edge of q, 3 mV and 150 mV input (fC)
-     - +3.11, +2.74
-     - +5.04, +4.19
-     - +2.52, +2.25
+     - +8.32, +7.97
+     - +7.53, +6.70
+     - +11.88, +11.63
    * - circuit noise, white part (A^2/Hz)
      - 1.09e-24
-     - 1.02e-24
+     - 1.01e-24
      - 1.18e-24
    * - circuit noise, 1/f part (A^2, over f)
      - 1.14e-22
      - 1.19e-22
      - 1.08e-22
    * - circuit noise of the fit, 10 Hz to 1 kHz (pA)
-     - 40.1
+     - 40.0
      - 39.4
      - 40.8
 
@@ -509,12 +543,14 @@ How each is found:
   StrongARM and latch, up and down, 0.2 mV a clock. Its noise is an estimate:
   the preamplifier's output noise from .noise with the clock low (1 Hz to
   10 GHz), divided by its gain of 4.2. The latch's own noise is not included.
-- DAC1's edge charges come from the dac_charge testbench's circuit and
-  method: the charge into iin in each clock, for each pair of previous and
-  present bits.
+- DAC1's edge charges come from the dac_charge testbench's chains whose iin
+  is held by OTA1 in place: the charge into iin in each clock, for each pair
+  of previous and present bits. Each edge carries 7 to 12 fC, of opposite
+  signs, and the two edges of a run of ones cancel to 0.1 fC or less (row
+  dac_run_charge_held).
 - The circuit noise is fitted as white plus 1/f to the input-referred .noise
-  spectrum from 10 Hz to 1 kHz, and fed to the model as a sequence with a fixed
-  seed (model/noise.py). The model adds photodiode shot noise, 2qI at the
+  spectrum from 10 Hz to 1 kHz, and fed to the model as a sequence of each of
+  the eight fixed seeds (model/noise.py). The model adds photodiode shot noise, 2qI at the
   photocurrent of each clock.
 
 The model clips x1 and x2 at their ranges. In the eight SNDR runs x1 stays
@@ -581,11 +617,13 @@ spacing, guard rings or wiring, so a drawn block will be larger.
    * - R12, the bias zero resistor and the tap resistor (rsil bodies)
      - 12,320
      - device sizes
-   * - MOS outside the DAC core (bias cell 12,010, the two OTAs 4,850)
-     - 16,920
+   * - MOS outside the DAC core, with the compensation of the OTAs and the
+       dump buffer (bias cell 8,650, the two OTAs 4,850, dump buffer 3,530,
+       the rest 80)
+     - 17,110
      - device sizes
    * - total
-     - 132,670 (0.133 mm2)
+     - 132,860 (0.133 mm2)
      - estimate
 
 The plan's 0.09 mm2 left out the decoupling capacitors and the bias cell's
@@ -599,11 +637,11 @@ folder that its caption names.
 
 .. figure:: model_spectrum.png
 
-   Output spectrum of the model at tt, the worst corner for SNDR, for seed 4,
-   the lowest of the eight (model, run folder
-   build/signoff/verapulse/spec/model/tt of the CI run of commit dddd580). A
+   Output spectrum of the model at fast, the worst corner for SNDR, for seed
+   4, the lowest of the eight (model, run folder
+   build/signoff/verapulse/spec/model/fast of the CI run of commit 7a3db58). A
    0.9 uA peak tone at 101.5625 Hz on 1 uA, 65536 clocks after 1024 settling
-   clocks, 4-term Blackman-Harris window. The shaded band gives 82.2 dB of
+   clocks, 4-term Blackman-Harris window. The shaded band gives 82.1 dB of
    SNDR.
 
 .. figure:: dac_current.png
@@ -611,21 +649,21 @@ folder that its caption names.
    DAC1 current against the virtual-ground voltage at vdd = 1.08 V, as the
    change from its value at vcm (extracted DAC core, schematic bias and
    switches; run folders build/signoff/verapulse/spec/dac/CORNER_vdd_1.08 of
-   the CI run of commit dddd580). The dashed lines mark +-150 mV.
+   the CI run of commit 7a3db58). The dashed lines mark +-150 mV.
 
 .. figure:: input_noise.png
 
    Input-referred circuit noise density from .noise, with the fitted white
    plus 1/f line dashed (schematic, extracted DAC core; run folders
    build/signoff/verapulse/spec/model/CORNER/blocks/input_noise of the CI run
-   of commit dddd580). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
+   of commit 7a3db58). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
    1/f corner 92 to 117 Hz.
 
 .. figure:: density_error.png
 
    Bit-density error of the model against a DC input over 0 to 2 uA in 101
    steps, at tt, slow and fast (model; ``make linearity``, run folders
-   build/linearity/CORNER/spec/linearity/CORNER, made at commit 10397c1,
+   build/linearity/CORNER/spec/linearity/CORNER, made at commit 7a3db58,
    whose circuits are those of the CI run above). Dots are the
    specification's window of 300 clocks after 20, lines a window of 16384
    clocks after 1024. doc/linearity.rst holds the tables and the SNDR against

@@ -222,6 +222,31 @@ X2.
        leakage testbench, row iin_leakage (1 nA or less, the reset switches
        and the input clamp together): 88 pA at fast (CI run of commit
        dddd580; schematic).
+   * - W4
+     - dac_charge held iin at an exact copy of vcm, while iin sits at vcm plus
+       OTA1's offset (-3.6 to +6.7 mV over 20 draws at tt); the run charge
+       moved about 0.044 fC for each millivolt of it.
+     - minor
+     - The dac_charge testbench holds a second pair of chains by OTA1 in
+       place (OTA1, C1 and R12), and runs them with mismatch draws too. The
+       model takes DAC1's edge charges from those chains.
+     - rows dac_run_charge_held (0.3 fC or less, every corner) and
+       dac_run_charge_mismatch (0.5 fC or less, three draws at tt, slow and
+       fast, with a 20 mV small input because a draw's comparator offset can
+       pass 3 mV); see X2 for the figures.
+   * - W5
+     - At fast the model clips x2 below 0.02 uA and above 1.96 uA, and x1 sits
+       at its limit from 1.99 uA, while the datasheet's 0 to 2 uA read as
+       clean.
+     - minor
+     - The linearity record gives, at each corner, the inputs around
+       mid-scale at which neither integrator reaches its output limit, and
+       the density error at the inputs outside them; the datasheet states
+       both.
+     - make linearity at commit 7a3db58 (model): unclipped from 0.02 to
+       1.96 uA at tt, 0.02 to 1.94 uA at slow and 0.04 to 1.94 uA at fast;
+       outside, the 300-clock error stays within 0.33 %FS at tt and slow and
+       0.67 %FS at fast.
    * - W6
      - A 3 uA photocurrent for 100 clocks rails x1, and iin loses its virtual
        ground and rises to 1.66 to 1.69 V at tt (vdd 1.2 V), held only by the
@@ -237,3 +262,22 @@ X2.
        switches and clamp together, 1 nA or less). In the CI run of commit
        dddd580 (schematic): iin peaks at 0.928 V (slow, 0.15 V under vdd),
        0 %FS after the overload, 88 pA of leakage at fast.
+   * - X2
+     - DAC1's run charge follows dump's level while DAC1 sinks from it
+       against iin's level. The dump follower's replica put dump 5.1 mV below
+       vcm at tt and 3.3 mV above at fast, and unequal DAC1 switches balanced
+       it only at the three corners (0.74 fC at ss, 85 C, 1.08 V).
+     - serious
+     - A dump buffer (cell dump_buffer) takes iin itself as its reference and
+       holds dump n Ut ln(9/8) below it, the step that OTA1's finite gain
+       puts on iin while DAC1 sinks from it; the DAC1 switches are equal
+       again (2/2), with equal drivers, and the bias cell's helper sinks run
+       from a bias unit of their own.
+     - rows dac_run_charge, dac_run_charge_held, dac_run_charge_mismatch
+       and pm_dump at every corner: 0.25, 0.097 and 0.34 fC and 67.7 degrees
+       at worst in the CI run of commit 7a3db58 (schematic, extracted DAC
+       core); dac_charge, dump_loop and model at the seven crossings (make
+       crossings at commit 7a3db58): 0.11 fC held, 65.3 degrees, SNDR 82.1 dB
+       lowest and the worst harmonic 89.4 dB below the tone. At ff, -20 C,
+       1.32 V the model testbench finds no operating point for its
+       small-signal decks, a case open in signoff/pending.

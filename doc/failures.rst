@@ -434,8 +434,9 @@ with the changed cell, at tt, slow and fast (extracted DAC core); 28 switch
 variants were tried. The balance is a tuned one, so dac_charge must be rerun
 at every corner after any change to the switches. In three mismatch draws at
 tt the run charge spread by about 0.15 fC either way, as it did with the
-first sizes. The deeper cure is a dump follower that holds dump within a few
-millivolts of vcm at both currents, which is not made.
+first sizes. The deeper cure, dump held at iin's level, was made later (see
+the run charge held by a tuned balance, below), and the switches are equal
+again.
 
 Fault patch that no longer applied
 ----------------------------------
@@ -532,3 +533,69 @@ own source 1.0 nA. A PMOS 1/8 leaked 952 pA at the crossing and 1/16 481 pA,
 but needed about 1.03 V for 1 uA. The clamp is a 1/12 PMOS, which leaks
 640 pA at the crossing and needs about 0.95 V for 1 uA at slow. Against the
 2/8 device it lets iin rise to 0.927 V in place of 0.741 V at tt.
+
+Run charge held by a tuned balance
+----------------------------------
+
+The unequal DAC1 switches cancelled the run charge at the three corners only:
+0.74 fC at ss, 85 C, 1.08 V, where dump sat a few millivolts off iin. dump is
+now held by a buffer that takes iin itself as its reference (cell
+dump_buffer), and XS1 and XS2 are equal again. Four things came up on the
+way, each from the dac_charge testbench on copies of the changed cells
+(schematic, extracted DAC core).
+
+With dump held exactly at iin and equal switches, the chains whose iin is
+held by OTA1 in place read -0.30 to -0.34 fC at tt, slow and fast, while the
+chains with iin at an ideal copy of vcm read 0.00 to 0.05 fC. While DAC1 sinks
+from iin, iin sits 3.7 to 4.6 mV lower (slow to fast), OTA1's input error of
+I_DAC Cc / (C1 gm1). At the rising edge out1 follows iin down and takes the
+difference from iin, and at the falling edge it is made up from dump. The
+buffer's input pair now has nine units on the sense side and eight on iin's,
+which puts dump n Ut ln(9/8) below iin, 3.8 to 5.1 mV over the corners. Both
+terms follow n Ut, so they track. A pair widened from 20 to 22 um in place of
+a ninth unit gave 6.2 mV at tt, about twice the estimate, so whole units are
+used.
+
+At slow the held chains still read -0.26 to -0.32 fC. Both switches are in
+weak-inversion saturation there, so dump's level barely matters (an ideal copy
+of iin on dump moved the figure by 0.02 fC). The gate-helper sinks of the bias
+cell sat on nbias, which OTA1 and the comparator kick at every change of q,
+so pgate and DAC1's current moved by up to 0.27 nA for about 1 us after each
+rising edge. The sinks now run from a bias unit of their own (hbias, 1 uA
+more), which gave -0.16 fC.
+
+The switch drivers had been made unequal for the old balance. With XPb2 equal
+to XPq2 (2/0.13) the held chains read -0.035, -0.018 and -0.010 fC at tt, slow
+and fast, and the higher of gq and gqb stays within 1.1 mV of vdd through
+every edge, so make-before-break holds.
+
+With 0.6/0.42 switches, three mismatch draws at slow read 0.53 to 0.70 fC on
+the held chains. out1 sits a gate-source voltage below the switch gates, so the
+pair's threshold mismatch steps out1 between the states: over 20 DC draws at
+slow the step was 12.2 mV rms at 0.6/0.42, 6.1 mV at 1/1, 3.9 mV at 1.5/1.5
+and 2.8 mV at 2/2. The switches are now 2/2, and the draws read 0.27 fC or
+less at tt and slow. The larger switch drops more at 2 uA, and dac_flatness at
+fast went from 0.111 % to 0.135 %.
+
+In one draw at slow the comparator's offset was larger than the 3 mV small
+input, and that chain never decided a one, so the mismatch row takes a 20 mV
+small input. With four chains in one deck the operating point failed at slow
+(gmin and source stepping, then NaN from the transistor model). A reference
+sink bounded below 0 V and a 1 uS servo on the held chains, in place of
+1 mS, let every run since solve; a .nodeset on q did not hold the latch, and a
+.ic does.
+
+No operating point at ff, -20 C, 1.32 V with the dump buffer
+------------------------------------------------------------
+
+Once the dump buffer joined the small-signal testbenches' circuit
+(benches/held_integrators.inc), the noise, stability and model testbenches
+found no DC operating point at the crossing ff, -20 C, 1.32 V: gmin and source
+stepping failed and the transient operating point stopped with 'timestep too
+small', naming iref_dac (make crossings at commit 7a3db58). The three corners
+and the six other crossings solve, and the whole circuit runs at that crossing
+(density, dac_charge, dump_loop, reset and overload meet their rows there).
+Three attempts on the noise testbench at that crossing did not help: a
+.nodeset of dump at 0.68 V; nodesets of pgate, iref_dac and ik at 0.62, 0.35
+and 0.45 V beside it; and gminsteps and srcsteps of 100. The case stays open
+in signoff/pending.

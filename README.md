@@ -22,7 +22,8 @@ settling clocks after reset have passed. The datasheet is doc/datasheet.rst.
                    |                                                     (clk, vcm tap)      |
      dac_switch <----------------------------------------------------------------------------+
      dac_core: wide-swing cascode mirror with precise gain, Vk from one generator, drawn (L = 120 um units)
-     bias: 1 uA from iref, 1:2 PMOS mirror (L = 135 um) with a gate-helper loop, vcm, dump follower, nbias
+     bias: 1 uA from iref, 1:2 PMOS mirror (L = 135 um) with a gate-helper loop, vcm, nbias
+     dump_buffer: two-stage amplifier that holds dump at iin's level, so DAC1 steps between equal voltages
      int_reset: transmission gates short C1 and C2 while rst_n is low, clock running or not
      input_clamp: PMOS diode from iin to x1, holds iin inside the supply in an overload
 
@@ -32,7 +33,7 @@ settling clocks after reset have passed. The datasheet is doc/datasheet.rst.
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
-dddd580 with an empty HOME, on 2026-12-26, which ran `signoff run` on both
+7a3db58 with an empty HOME, on 2026-12-26, which ran `signoff run` on both
 configurations. Both ended SIGNOFF PASS. The DAC core is drawn, and every testbench that
 holds it simulates its extraction (Magic, capacitance only).
 Every other block is simulated from its schematic. The SNDR comes from the
@@ -48,45 +49,50 @@ the timing requirements and the area.
 | density_typical: bit-density error at 0.2, 1.0 and 1.8 uA, tt | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | schematic | density |
 | density: the same at every corner | <= 2 %FS | 0.67 %FS | fast, 1.8 uA | schematic | density |
 | density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.67 %FS | fast, 1.8 uA, draw 1 | schematic | density |
-| dac_flatness: DAC current over vcm +-150 mV, 1.08 V | <= 0.3 % | 0.111 % | fast | extracted DAC core | dac |
+| dac_flatness: DAC current over vcm +-150 mV, 1.08 V | <= 0.3 % | 0.135 % | fast | extracted DAC core | dac |
 | noise: input-referred, 10 Hz to 1 kHz (.noise estimate, 1000 points a decade) | <= 60 pA | 41.0 pA | fast | schematic | noise |
 | noise_stretch | <= 45 pA | 41.0 pA | fast | schematic | noise |
-| pm_int1: first integrator phase margin | >= 60 deg | 68.7 deg | fast | schematic | stability |
+| pm_int1: first integrator phase margin | >= 60 deg | 68.0 deg | fast | schematic | stability |
 | pm_int2: second integrator phase margin | >= 60 deg | 94.6 deg | fast | schematic | stability |
-| power: total at 1 uA, tt | <= 100 uW | 43.7 uW | tt | schematic | density |
-| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest of eight noise seeds | >= 76 dB | 82.2 dB (power mean 83.1 dB) | tt | model | model |
-| sndr_stretch | >= 82 dB | 82.2 dB | tt | model | model |
-| sndr_harmonic (own row): worst harmonic of the tone over the eight seeds, below the tone | >= 87 dB | 89.9 dB | fast | model | model |
+| power: total at 1 uA, tt | <= 100 uW | 45.7 uW | tt | schematic | density |
+| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest of eight noise seeds | >= 76 dB | 82.1 dB (power mean 82.9 dB) | fast | model | model |
+| sndr_stretch | >= 82 dB | 82.1 dB | fast | model | model |
+| sndr_harmonic (own row): worst harmonic of the tone over the eight seeds, below the tone | >= 87 dB | 89.7 dB | fast | model | model |
 | model_agreement: model against transistors at 0.2, 1.0, 1.8 uA | <= 1.5 %FS | 0 %FS | every corner and input | model and schematic | agreement |
 | logic_bench: failures of the self-checking testbench | 0 | 0 | no corner | RTL (Icarus) | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL (Icarus) | logic |
 | flow_violations: routing, DRC and antenna | 0 | 0 | slow and fast | routed dsm_ctrl | flow |
 | flow_setup_slack, 5 % derate | >= 0 ns | 9.20 ns | slow | routed dsm_ctrl | flow |
 | flow_hold_slack, 5 % derate | >= 0 ns | 0.129 ns | fast | routed dsm_ctrl | flow |
-| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 55.0 us | slow | schematic | powerup |
-| pm_bias (own row): bias gate-helper loop phase margin | >= 60 deg | 71.1 deg | fast | schematic | bias_loop |
+| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 54.9 us | slow | schematic | powerup |
+| pm_bias (own row): bias gate-helper loop phase margin | >= 60 deg | 70.9 deg | fast | schematic | bias_loop |
+| pm_dump (own row): dump buffer loop phase margin, DAC1 on dump and on iin | >= 60 deg | 67.7 deg | fast | schematic | dump_loop |
 | polarity_above, polarity_below (own rows): q at x2 = vcm +- 5 mV | >= 0.9 vdd, <= 0.1 vdd | 1.00 vdd, 9.4e-6 vdd | fast | schematic | polarity |
-| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 11.6 mV | fast | schematic | dac |
+| dac_node_step (own row): DAC common-node step between states | <= 20 mV | 4.9 mV | fast | schematic | dac |
 | vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | schematic | dac |
-| dac_run_charge (own row): DAC1 charge of each run of ones | <= 1 fC | 0.14 fC | tt | schematic | dac_charge |
-| dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input | <= 1 fC | 0.91 fC | slow | schematic | dac_charge |
+| dac_run_charge (own row): DAC1 charge of each run of ones | <= 1 fC | 0.25 fC | tt | schematic | dac_charge |
+| dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input | <= 1 fC | 0.84 fC | slow | schematic | dac_charge |
+| dac_run_charge_held (own row): the same with iin held by OTA1 in place | <= 0.3 fC | 0.097 fC | fast | schematic | dac_charge |
+| dac_run_charge_mismatch (own row): the same with 3 mismatch draws, 20 mV small input | <= 0.5 fC | 0.34 fC | fast, draw 3 | schematic | dac_charge |
 | DAC core DRC and LVS (signoff/dac_core.toml) | 0 errors, match | 0 errors, match | | drawn layout | drc, lvs |
 | dac_core_flatness (own row): DAC1 and DAC2 over a 0.44 to 0.87 V drain, 1.08 V | <= 0.3 % | 0.22 % | fast | extracted DAC core | dac_core |
 | latchup_tie_distance, wide_metal_spacing (own rows) | 0, 0 | 0, 0 | | drawn layout | rules |
 | reset_settle (own row): x1 - iin and x2 - vg2 10 us after rst_n falls, clock stopped | <= 5 mV | 2.25 mV | slow | schematic | reset |
 | iin_leakage (own row): current of the reset switches and input clamp into iin in operation | <= 1000 pA | 88 pA | fast | schematic | leakage |
 | overload_iin (own row): highest iin above vdd, 3 uA for 100 clocks | <= 0.1 V | -0.15 V (iin 0.928 V) | slow | schematic | overload |
-| overload_density (own row): 300 clocks from 50 after the overload, 1 uA | <= 2 %FS | 0 %FS | every corner | schematic | overload |
+| overload_density (own row): 300 clocks from 50 after the overload, 1 uA | <= 2 %FS | 0.33 %FS | fast | schematic | overload |
 
 Every row is met at every corner, the stretch rows too. The SNDR is set by the
-circuit noise and the photodiode's shot noise. The DAC switches were resized
-so that the two edges of DAC1 cancel to 0.14 fC or less for each run of ones;
-with the first sizes (0.65 fC) the second harmonic reached -85 dBc and the
-SNDR 81.7 dB at tt (see doc/failures.rst).
+circuit noise and the photodiode's shot noise. dump is held at iin's level by
+a buffer that takes iin as its reference, so the two edges of DAC1 cancel to
+0.1 fC or less for each run of ones with iin held by OTA1 in place, at every
+corner and crossing, with equal DAC1 switches. Earlier releases balanced the
+edges with unequal switches, which held only at the three corners (0.74 fC at
+ss, 85 C, 1.08 V; see doc/failures.rst).
 
 Four planted faults are caught in the same run: the Vk generator's current
 source drawn with L = 300 um (dac_flatness fails at every corner), DAC2's
-q = 0 switch drawn onto dump (sndr fails at 53 to 54 dB, because the block
+q = 0 switch drawn onto dump (sndr fails at 52.4 to 53.2 dB, because the block
 simulations hand the model a DAC2 of zero), the out1 strap of the drawn DAC
 core left without its via to M4b (LVS fails), and valid raised one clock
 early in dsm_ctrl (logic_bench fails).
@@ -110,23 +116,28 @@ The model testbench runs the block simulations of each corner (about 40 s),
 writes the model's parameters, and runs the model under Verilator for the
 specification's tone (under a second). `make linearity` (outside CI) sweeps
 the model's density over 0 to 2 uA in 101 steps and its SNDR over tone
-amplitude at tt, slow and fast; doc/linearity.rst has the record, run at
-commit 10397c1, whose circuits are those of the CI run above (model, with
-parameters from schematic block simulations and the extracted DAC core). The
-worst density error there is 0.67 %FS over the 300-clock window and 0.53 %FS
-over 16384 clocks (fast), almost all of it the offset of the photodiode shunt
-and the gain of DAC1's 1.9958 uA.
+amplitude at tt, slow and fast, with the model testbench's eight noise seeds;
+doc/linearity.rst has the record, run at commit 7a3db58, whose circuits are
+those of the CI run above (model, with parameters from schematic block
+simulations and the extracted DAC core). The worst density error there is
+0.67 %FS over the 300-clock window and 0.56 %FS over 16384 clocks (fast),
+almost all of it the offset of the photodiode shunt and the gain of DAC1's
+1.9954 uA. Neither integrator reaches its output limit for inputs of 0.02 to
+1.96 uA at tt, 0.02 to 1.94 uA at slow and 0.04 to 1.94 uA at fast. At the
+inputs outside that range one of them clips for part of the run, and the
+error of the 300-clock window there stays within 0.33 %FS at tt and slow and
+0.67 %FS at fast.
 
 The model testbench runs the tone with eight fixed noise seeds (1 to 8) at
 every corner, and the sndr row takes the lowest. In the CI run above the
-lowest is 82.2, 82.4 and 82.4 dB at tt, slow and fast, and the power mean
-(the SNDR of the mean noise and distortion power over the seeds) 83.1, 83.2
-and 83.1 dB. Seed 1 alone, which earlier testbenches used, gives 84.0 to
-84.2 dB. The model's output spectrum at tt, the worst corner for SNDR, for
+lowest is 82.6, 82.5 and 82.1 dB at tt, slow and fast, and the power mean
+(the SNDR of the mean noise and distortion power over the seeds) 83.3, 83.2
+and 82.9 dB. Seed 1 alone, which earlier testbenches used, gave 84.0 to
+84.2 dB. The model's output spectrum at fast, the worst corner for SNDR, for
 its lowest seed (seed 4), from the model testbench of the CI run above
-(model, 82.2 dB):
+(model, 82.1 dB):
 
-![Model output spectrum at tt](doc/model_spectrum.png)
+![Model output spectrum at fast](doc/model_spectrum.png)
 
 ### Noise contributions
 
@@ -136,10 +147,10 @@ the same CI run gives:
 
 | Block | Devices | Noise, 10 Hz to 1 kHz |
 |---|---|---|
-| bias: PMOS reference mirror and the rest | XP0 26.1 pA, XP1 and XP2 13.1 pA each, XNb 3.8 pA | 32.5 pA |
+| bias: PMOS reference mirror and the rest | XP0 26.2 pA, XP1 and XP2 13.1 pA each, XNb 3.2 pA | 32.5 pA |
 | dac_core (extracted) | the four M1 and M2 units, 12.0 to 12.3 pA each | 24.4 pA |
-| ota (first integrator) | its PMOS loads, 2.4 to 2.6 pA each | 5.2 pA |
-| switches, second OTA, reset, comparator | | 0.2 pA together |
+| ota (first integrator) | its PMOS loads, 2.5 to 2.6 pA each | 5.3 pA |
+| switches, reset, dump buffer, clamp, second OTA, comparator | | 0.44 pA together |
 | other sources (resistors, photodiode shunt) | | 0.6 pA |
 | total | | 41.0 pA |
 
@@ -155,30 +166,35 @@ cost both bias loop margin and power-up time.
 
 ### Crossings
 
-Each block's shortest testbench, the model testbench among them, was also run
-at seven crossings of the specification's ranges (`make crossings`, outside
-CI; doc/crossings.rst has the table and the run, which was made at commit
-c0f4b17 with only documentation changed beside it; schematic, with the DAC
-core extracted). Every row that gates is met there. The tightest are
-powerup_settle, 71.9 us at ff, 85 C, 1.32 V with rsil and cap_cmim at wcs, and
-dac_input_charge, 0.90 fC at ss, -20 C, 1.08 V with the passives at bcs. The
-SNDR is 80.5 to 84.2 dB. The edges of DAC1 cancel less well away from the
-three corners, so the stretch row sndr_stretch is missed at ss, 85 C, 1.08 V
-(80.5 dB, where a run of ones adds 0.74 fC); a stretch row gates nothing. An
-earlier run had three cases open, each mended since (see doc/failures.rst):
-the bias took 87.9 us to settle at the first of those crossings, vcm stepped
-with q through the gate node that the dump follower shared with the vcm
-generator, and the noise and stability testbenches found no DC operating
-point at ff, -20 C, 1.32 V.
+Each block's shortest testbench, the model, reset, leakage, overload and
+dump_loop testbenches among them, was also run at seven crossings of the
+specification's ranges (`make crossings`, outside CI; doc/crossings.rst has the
+table and the run, which was made at commit 7a3db58 with only documentation
+and the Makefile's list of testbenches changed beside it; schematic, with the
+DAC core extracted). Every row that gates is met wherever a figure was made.
+The tightest are powerup_settle, 71.9 us at ff, 85 C, 1.32 V with rsil and
+cap_cmim at wcs, dac_input_charge, 0.85 fC at ss, -20 C, 1.08 V with the
+passives at bcs, and overload_density, 1.33 %FS at tt with the passives at
+wcs. The lowest SNDR of the eight seeds is 82.1 to 82.5 dB and the power mean
+82.9 to 83.2 dB, the worst harmonic 89.4 dB or more below the tone, and a run
+of ones with iin held by OTA1 adds 0.11 fC at most. One case is open and
+stands in signoff/pending: at ff, -20 C, 1.32 V the noise, stability and model
+testbenches find no DC operating point since the dump buffer joined their
+circuit, so there is no noise, phase-margin or SNDR figure there (see
+doc/failures.rst).
 
 ### Run time
 
-`make typical` takes 2 min 1 s on an idle core of this machine (commit
-6092202). The CI run above took 26 min 33 s on the 8 cores of this machine,
-while other simulations shared them (load average 8 to 16). The model testbench takes about 1 minute a corner
-(its block simulations) and the agreement testbench 2 to 5 minutes (three
-whole-circuit transients side by side); the flow of dsm_ctrl takes under a
-minute.
+`make typical` takes 2 min 33 s on this machine with one other simulation
+running beside it (the working tree that became the commit after 7a3db58,
+whose circuits are those of 7a3db58; load average about 1.5). The CI run above
+took 47 min 18 s on the 8 cores of this machine, while the crossing runs, the
+linearity record and other simulations shared them (load average 9 to 19),
+and used 214 minutes of processor time. The model testbench takes about 3
+minutes a corner (its block simulations, most of it the four chains of the
+dac_charge testbench) and the agreement testbench 3 to 6 minutes (the same
+block simulations beside three whole-circuit transients); the flow of
+dsm_ctrl takes under a minute.
 
 In the density testbench at halved tolerances (reltol=5e-5, trtol=3.5), run
 outside CI on the working tree that became commit 633822e, the counts of ones
@@ -245,7 +261,8 @@ the parameter file is one that the model testbench wrote
 | reset | whole circuit with the bias settled and the clock stopped: 2 uA into iin with DAC1 held on dump, the integrators let drift 0.35 to 0.7 V off, then rst_n falls | reset_settle |
 | leakage | DC: the reset switches off and the input clamp, x1 swept over vcm +-0.2 V and x2 over vcm +-0.3 V, iin held at vcm; the current they put into iin | iin_leakage |
 | overload | whole circuit as in density at 1 uA, 3 uA for 100 clocks after the 20 settling clocks, then 1 uA again; iin's peak, and the density of the 300 clocks from 50 clocks after the input returns | overload_iin, overload_density |
-| dac_charge | clock, comparator, latch, switch buffers and DAC with iin and vg2 held at vcm; the charge into iin in each clock for every pair of previous and present bits, with comparator inputs of 3 mV and 150 mV | dac_run_charge, dac_input_charge |
+| dac_charge | clock, comparator, latch, switch buffers, DAC and dump buffer, in two pairs of chains: iin held at a copy of vcm, and iin held by OTA1 in place with C1 and R12; the charge into iin in each clock for every pair of previous and present bits, with comparator inputs of 3 mV and 150 mV (20 mV and 150 mV in the mismatch draws) | dac_run_charge, dac_input_charge, dac_run_charge_held, dac_run_charge_mismatch |
+| dump_loop | loop gain of the dump buffer with its load, opened at its sense input, DAC1 on dump and on iin | pm_dump |
 | dac_core (signoff/dac_core.toml) | the DAC core alone from ideal 2 uA and 1 uA references, both outputs swept over 0.44 to 0.87 V at 1.08 V | dac_core_flatness |
 | model | block simulations at the corner (DAC and centring currents in both states, both integrators' transfer in place, R12, both OTAs' output ranges, the comparator's threshold and noise, DAC1's edge charges, the input-referred noise spectrum), then the model under Verilator for the 0.9 uA tone, 1024 + 65536 clocks | sndr, sndr_stretch |
 | agreement | the same block simulations, the whole circuit at 0.2, 1.0 and 1.8 uA as in density, and the model (without noise) over the same window | model_agreement |
