@@ -43,13 +43,19 @@ Vclk clk 0 0
 Xcmp vdd 0 clk x2 vcmc outp outn nbias strongarm
 XCvcm vcm 0 cap_cmim w=52u l=52u
 
+* photocurrent at full scale, the DC that DAC1 sinks while held on; noiseless
+Ifs vdd iin DC 2u
+
 * DC servos, noiseless, corners far below 10 Hz
 * Each integrates its output's offset from vcm into a current at its virtual
-* ground. The current is bounded by tanh, because an unbounded servo lets the
-* operating-point solver settle on a false point with the OTA input far off.
-* Rservo sets the DC gain to 1000: it leaves about 2 mV of offset on x1.
-* With 1 Gohm (gain 1e6) the solver found no operating point at ff, -20 C,
-* 1.32 V, nor at 27 C, 1.32 V. Above 1 uHz the servo is the same integrator.
+* ground. Servo 1 carries only what DAC1 sinks beyond Ifs, so its balanced
+* point is near 0 at every corner and x1 sits within a fraction of a mV of vcm;
+* while it carried all 2 uA (servo1 near 2) the solver found no operating point
+* at ff, -20 C, 1.32 V. The current is bounded by tanh, because an unbounded
+* servo lets the solver settle on a false point with the OTA input far off.
+* Rservo sets the DC gain to 1000. With 1 Gohm (gain 1e6) the solver found no
+* operating point at ff, -20 C, 1.32 V, nor at 27 C, 1.32 V. Above 1 uHz the
+* servo is the same integrator.
 Gsense1 0 servo1 x1 vcm 1m
 Cservo1 servo1 0 1
 Rservo1 servo1 0 1e6 noisy=0
@@ -58,7 +64,7 @@ Gsense2 0 servo2 x2 vcm 1m
 Cservo2 servo2 0 1
 Rservo2 servo2 0 1e6 noisy=0
 Bdrive2 0 vg2 I = 5u * tanh(v(servo2) / 5)
-.nodeset v(iin)=0.68 v(x1)=0.68 v(vg2)=0.68 v(x2)=0.68 v(servo1)=2 v(servo2)=-0.5
+.nodeset v(iin)=0.68 v(x1)=0.68 v(vg2)=0.68 v(x2)=0.68 v(servo1)=0 v(servo2)=-0.5
 
 * 1 Tohm from every node to ground
 * Without it the operating point failed at ss, -20 C with the passives at bcs,

@@ -20,7 +20,7 @@ Iph vdd iin DC 0 AC 1
 op
 let x1_mv = 1000 * (v(x1) - v(vcm))
 let x2_mv = 1000 * (v(x2) - v(vcm))
-let dac_ua = 5 * tanh(v(servo1) / 5)
+let dac_ua = 2 + 5 * tanh(v(servo1) / 5)
 let vcm_v = v(vcm)
 print x1_mv x2_mv dac_ua vcm_v
 

@@ -53,7 +53,8 @@ X2.
      - serious
      - The small-signal testbenches carry a noiseless DC servo on each
        integrator and print no figure unless x1 and x2 sit within 0.1 V of vcm
-       with DAC1 at 2 uA within 0.1 uA. The servo's DC gain is 1000 and the
+       with DAC1 at 2 uA within 0.1 uA. The servo's DC gain is 1000, a fixed
+       2 uA feeds iin so that servo 1 carries only the remainder, and the
        reference sink is bounded at 0 V, without which the operating point
        failed at ff, -20 C, 1.32 V (see the design failures).
      - noise and stability testbenches at every corner in CI and at the

@@ -597,5 +597,18 @@ and the six other crossings solve, and the whole circuit runs at that crossing
 (density, dac_charge, dump_loop, reset and overload meet their rows there).
 Three attempts on the noise testbench at that crossing did not help: a
 .nodeset of dump at 0.68 V; nodesets of pgate, iref_dac and ik at 0.62, 0.35
-and 0.45 V beside it; and gminsteps and srcsteps of 100. The case stays open
-in signoff/pending.
+and 0.45 V beside it; and gminsteps and srcsteps of 100. Run alone in ngspice, the deck solved
+at -10 C (1.32 V) and at 1.2 V (-20 C), and at the crossing itself with a
+nodeset on every node taken from the -10 C point; no smaller set of nodesets
+(the OTAs, the bias, the DAC or the dump buffer alone) nor a clean comparator
+node did. It also solved with the servos' DC gain cut from 1000 to 100.
+
+Cause: servo 1 carried the whole 2 uA that DAC1 sinks, so the solver started
+with its drive far from the balanced point, through a loop whose DC gain
+(servo, OTA1 and the 100 Mohm at iin) is near 1e9; at the coldest, fastest
+crossing its first steps ran the nodes off into the model's NaN. Fix: a
+noiseless 2 uA source (Ifs, the photocurrent at full scale) feeds iin, and
+servo 1 carries only the remainder, starting at 0. The noise, stability and
+model testbenches now solve at the three corners and all seven crossings with
+the servo's gain of 1000 kept; at the three corners noise moved by under 0.01 %
+and the phase margins by under 0.05 degree (against the CI run of fe54ab5).
