@@ -332,14 +332,14 @@ ended SIGNOFF PASS.
      - 0.097 fC
      - fast
      - schematic
-     - dac_charge
+     - dac_charge_held
    * - dac_run_charge_mismatch (own row): the same with 3 mismatch draws,
        20 mV small input
      - <= 0.5 fC
      - 0.34 fC
      - fast, draw 3
      - schematic
-     - dac_charge
+     - dac_charge_held
    * - DAC core DRC and LVS (signoff/dac_core.toml)
      - 0 errors, match
      - 0 errors, match
@@ -543,8 +543,8 @@ How each is found:
   StrongARM and latch, up and down, 0.2 mV a clock. Its noise is an estimate:
   the preamplifier's output noise from .noise with the clock low (1 Hz to
   10 GHz), divided by its gain of 4.2. The latch's own noise is not included.
-- DAC1's edge charges come from the dac_charge testbench's chains whose iin
-  is held by OTA1 in place: the charge into iin in each clock, for each pair
+- DAC1's edge charges come from the dac_charge_held testbench, whose chains'
+  iin is held by OTA1 in place: the charge into iin in each clock, for each pair
   of previous and present bits. Each edge carries 7 to 12 fC, of opposite
   signs, and the two edges of a run of ones cancel to 0.1 fC or less (row
   dac_run_charge_held).

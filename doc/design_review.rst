@@ -228,9 +228,9 @@ X2.
        OTA1's offset (-3.6 to +6.7 mV over 20 draws at tt); the run charge
        moved about 0.044 fC for each millivolt of it.
      - minor
-     - The dac_charge testbench holds a second pair of chains by OTA1 in
-       place (OTA1, C1 and R12), and runs them with mismatch draws too. The
-       model takes DAC1's edge charges from those chains.
+     - A second pair of chains is held by OTA1 in place (OTA1, C1 and R12),
+       in the dac_charge_held testbench, which runs with mismatch draws too.
+       The model takes DAC1's edge charges from those chains.
      - rows dac_run_charge_held (0.3 fC or less, every corner) and
        dac_run_charge_mismatch (0.5 fC or less, three draws at tt, slow and
        fast, with a 20 mV small input because a draw's comparator offset can

@@ -11,8 +11,9 @@ mean charge of the windows whose previous bit is p and present bit b:
 A steady delay from clock edge to DAC change gives rise = -fall and run = 0; a
 switch that turns on later than it turns off gives run < 0.
 
-The testbench has four chains: a small and a large comparator input, each with iin
-held at a copy of vcm and with iin held by the first integrator in place.
+Each testbench has two chains, a small and a large comparator input: dac_charge
+holds iin at a copy of vcm, dac_charge_held holds it by the first integrator in
+place (--chains ideal or held).
 """
 
 import argparse
@@ -27,6 +28,8 @@ INPUTS = ("small", "large")
 # (q, current into iin) of each input's chain
 IDEAL_COLUMNS = {"small": ("v(q_s)", "i(vin_s)"), "large": ("v(q_l)", "i(vin_l)")}
 HELD_COLUMNS = {"small": ("v(q_hs)", "i(vhold_s)"), "large": ("v(q_hl)", "i(vhold_l)")}
+# each testbench's chains, and the prefix of their figures
+CHAINS = {"ideal": (IDEAL_COLUMNS, ""), "held": (HELD_COLUMNS, "held_")}
 
 
 def integral_at(time, current, cumulative, moment):
@@ -69,25 +72,22 @@ def edge_charges(means):
     return rise, fall, rise + fall
 
 
-def figures(ideal, held):
-    """Printed figures from {input: (rise, fall, run)} of the ideal and the held chains, in fC.
+def figures(chains, prefix=""):
+    """Printed figures from {input: (rise, fall, run)} of one testbench's chains, in fC.
 
-    run_fc is the larger |run| of the inputs; input_fc the largest change of rise
-    or fall between the small and the large comparator input; run_held_fc is
-    run_fc of the held chains.
+    run_{prefix}fc is the larger |run| of the inputs; input_{prefix}fc the largest
+    change of rise or fall between the small and the large comparator input.
     """
     found = {}
-    for prefix, chains in (("", ideal), ("held_", held)):
-        for name in INPUTS:
-            rise, fall, run = chains[name]
-            found[f"rise_{prefix}{name}_fc"] = rise * 1e15
-            found[f"fall_{prefix}{name}_fc"] = fall * 1e15
-            found[f"run_{prefix}{name}_fc"] = run * 1e15
-    found["run_fc"] = max(abs(found[f"run_{name}_fc"]) for name in INPUTS)
-    found["input_fc"] = max(
-        abs(found[f"{edge}_small_fc"] - found[f"{edge}_large_fc"]) for edge in ("rise", "fall")
+    for name in INPUTS:
+        rise, fall, run = chains[name]
+        found[f"rise_{prefix}{name}_fc"] = rise * 1e15
+        found[f"fall_{prefix}{name}_fc"] = fall * 1e15
+        found[f"run_{prefix}{name}_fc"] = run * 1e15
+    found[f"run_{prefix}fc"] = max(abs(found[f"run_{prefix}{name}_fc"]) for name in INPUTS)
+    found[f"input_{prefix}fc"] = max(
+        abs(found[f"{edge}_{prefix}small_fc"] - found[f"{edge}_{prefix}large_fc"]) for edge in ("rise", "fall")
     )
-    found["run_held_fc"] = max(abs(found[f"run_held_{name}_fc"]) for name in INPUTS)
     return found
 
 
@@ -105,21 +105,23 @@ def chain_records(table, columns, half, skip):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("table", help="wrdata table: time, v(clk), and q and the current into iin of every chain")
+    parser.add_argument("table", help="wrdata table: time, v(clk), and q and the current into iin of each chain")
+    parser.add_argument("--chains", choices=sorted(CHAINS), required=True,
+                        help="ideal: iin held at a copy of vcm (dac_charge); held: by OTA1 (dac_charge_held)")
     parser.add_argument("--vdd", type=float, required=True, help="supply in V; clock and q are judged at half of it")
     parser.add_argument("--skip", type=int, required=True, help="windows of lead-in to leave out")
     args = parser.parse_args(argv)
-    names = [name for columns in (IDEAL_COLUMNS, HELD_COLUMNS) for pair in columns.values() for name in pair]
+    columns, prefix = CHAINS[args.chains]
+    names = [name for pair in columns.values() for name in pair]
     try:
         if args.vdd <= 0 or args.skip < 0:
             raise BadWaveform("the supply must be positive and the lead-in not negative")
         table = read_table(args.table, ["v(clk)", *names])
-        ideal = chain_records(table, IDEAL_COLUMNS, args.vdd / 2, args.skip)
-        held = chain_records(table, HELD_COLUMNS, args.vdd / 2, args.skip)
+        records = chain_records(table, columns, args.vdd / 2, args.skip)
     except BadWaveform as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(ideal, held).items():
+    for name, value in figures(records, prefix).items():
         print(f"{name} = {value:.4f}")
     return 0
 

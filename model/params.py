@@ -20,7 +20,7 @@ DECKS = ROOT / "benches" / "model"
 PERIOD_S = 1 / 512e3
 PHOTODIODE_SHUNT_OHM = 100e6
 
-# comparator inputs of the dac_charge testbench's two chains
+# comparator inputs of the dac_charge_held testbench's two chains
 EDGE_SMALL_V = 3e-3
 EDGE_LARGE_V = 0.15
 CHARGE_LEAD_CLOCKS = 8
@@ -229,7 +229,7 @@ def comparator(folder, header, netlist, vdd):
 
 def dac1_edges(folder, header, netlist, vdd):
     """DAC1's extra sunk charge at each edge, for a small and a large comparator input, with OTA1 holding iin."""
-    place, _ = run(ROOT / "benches" / "dac_charge.sp", folder, header, netlist)
+    place, _ = run(ROOT / "benches" / "dac_charge_held.sp", folder, header, netlist)
     columns = dac_charge.HELD_COLUMNS
     table = read_table(place / "charge.txt", ["v(clk)", *(name for pair in columns.values() for name in pair)])
     found = {"edge_small_v": EDGE_SMALL_V, "edge_large_v": EDGE_LARGE_V}

@@ -85,18 +85,18 @@ STEADY = (0.0, 0.0, 0.0)
 
 @pytest.mark.parametrize("small, large", [(SMALLER, LARGER), (LARGER, SMALLER)])
 def test_worst_in_either_order(small, large):
-    found = dac_charge.figures({"small": small, "large": large}, {"small": STEADY, "large": STEADY})
+    found = dac_charge.figures({"small": small, "large": large})
     assert found["run_fc"] == pytest.approx(2.5)
     assert found["input_fc"] == pytest.approx(2.0)
-    assert found["run_held_fc"] == pytest.approx(0, abs=1e-12)
 
 
 @pytest.mark.parametrize("small, large", [(SMALLER, LARGER), (LARGER, SMALLER)])
 def test_held_worst_in_either_order(small, large):
-    found = dac_charge.figures({"small": STEADY, "large": STEADY}, {"small": small, "large": large})
+    found = dac_charge.figures({"small": small, "large": large}, "held_")
     assert found["run_held_fc"] == pytest.approx(2.5)
     assert found["run_held_small_fc"] == pytest.approx(small[2] * 1e15)
-    assert found["run_fc"] == pytest.approx(0, abs=1e-12)
+    assert found["input_held_fc"] == pytest.approx(2.0)
+    assert "run_fc" not in found
 
 
 def test_missing_pair_fails():
@@ -109,52 +109,65 @@ def test_too_short_fails():
         means_of(bits=BITS[:6], skip=5)
 
 
-HEADER = "time v(clk) v(q_s) i(vin_s) v(q_l) i(vin_l) v(q_hs) i(vhold_s) v(q_hl) i(vhold_l)"
+IDEAL_HEADER = "time v(clk) v(q_s) i(vin_s) v(q_l) i(vin_l)"
+HELD_HEADER = "time v(clk) v(q_hs) i(vhold_s) v(q_hl) i(vhold_l)"
 
 
-def write_table(path, bits=BITS, garble=False, header=HEADER, held_bits=BITS):
-    """Ideal chains with a 3 ns turn-on and 1 ns turn-off delay, held chains the other way round.
-
-    Both are sampled at the breakpoints of both, so they share one time column.
-    """
-    grid = record(bits, 3e-9, 1e-9)[0] + record(held_bits, 1e-9, 3e-9)[0]
-    time, clock, q, current = record(bits, 3e-9, 1e-9, extra=grid)
-    _, _, held_q, held_current = record(held_bits, 1e-9, 3e-9, extra=grid)
+def write_table(path, bits=BITS, on_delay=3e-9, off_delay=1e-9, garble=False, header=IDEAL_HEADER):
+    """Both chains alike, with the given turn-on and turn-off delays."""
+    time, clock, q, current = record(bits, on_delay, off_delay)
     lines = [header]
-    lines += [f"{t:.12e} {c:.6e} {v:.6e} {i:.6e} {v:.6e} {i:.6e} {hv:.6e} {hi:.6e} {hv:.6e} {hi:.6e}"
-              for t, c, v, i, hv, hi in zip(time, clock, q, current, held_q, held_current)]
+    lines += [f"{t:.12e} {c:.6e} {v:.6e} {i:.6e} {v:.6e} {i:.6e}" for t, c, v, i in zip(time, clock, q, current)]
     if garble:
         lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
 
 
+def command(path, chains="ideal"):
+    return dac_charge.main([str(path), "--chains", chains, "--vdd", "1.2", "--skip", "1"])
+
+
 def test_command_prints_figures(tmp_path, capsys):
     write_table(tmp_path / "charge.txt")
-    assert dac_charge.main([str(tmp_path / "charge.txt"), "--vdd", "1.2", "--skip", "1"]) == 0
+    assert command(tmp_path / "charge.txt") == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["run_fc"]) == pytest.approx(4.0, rel=1e-3, abs=0)
     assert float(printed["run_small_fc"]) == pytest.approx(-4.0, rel=1e-3, abs=0)
     assert float(printed["input_fc"]) == pytest.approx(0, abs=1e-6)
-    # the held chains turn on sooner than they turn off, so their run charge has the other sign
+    assert "run_held_fc" not in printed
+
+
+def test_command_prints_held_figures(tmp_path, capsys):
+    # turning on sooner than off gives the run charge the other sign
+    write_table(tmp_path / "charge.txt", on_delay=1e-9, off_delay=3e-9, header=HELD_HEADER)
+    assert command(tmp_path / "charge.txt", "held") == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["run_held_small_fc"]) == pytest.approx(4.0, rel=1e-3, abs=0)
     assert float(printed["run_held_fc"]) == pytest.approx(4.0, rel=1e-3, abs=0)
+    assert "run_fc" not in printed
 
 
 def test_command_names_a_chain_that_never_decides_a_one(tmp_path, capsys):
-    write_table(tmp_path / "charge.txt", held_bits=[0] * len(BITS))
-    assert dac_charge.main([str(tmp_path / "charge.txt"), "--vdd", "1.2", "--skip", "1"]) == 1
+    write_table(tmp_path / "charge.txt", bits=[0] * len(BITS), header=HELD_HEADER)
+    assert command(tmp_path / "charge.txt", "held") == 1
     assert "v(q_hs)" in capsys.readouterr().err
 
 
-def test_command_fails_without_held_chains(tmp_path):
-    write_table(tmp_path / "charge.txt", header=HEADER.replace("i(vhold_l)", "i(vhold_x)"))
-    assert dac_charge.main([str(tmp_path / "charge.txt"), "--vdd", "1.2", "--skip", "1"]) == 1
+def test_command_fails_on_the_other_chains(tmp_path):
+    write_table(tmp_path / "charge.txt")
+    assert command(tmp_path / "charge.txt", "held") == 1
+
+
+def test_command_fails_on_unknown_chains(tmp_path):
+    write_table(tmp_path / "charge.txt")
+    with pytest.raises(SystemExit):
+        command(tmp_path / "charge.txt", "nochains")
 
 
 def test_command_fails_on_garbled_line(tmp_path):
     write_table(tmp_path / "charge.txt", garble=True)
-    assert dac_charge.main([str(tmp_path / "charge.txt"), "--vdd", "1.2", "--skip", "1"]) == 1
+    assert command(tmp_path / "charge.txt") == 1
 
 
 def test_command_fails_on_missing_file(tmp_path):
-    assert dac_charge.main([str(tmp_path / "charge.txt"), "--vdd", "1.2", "--skip", "1"]) == 1
+    assert command(tmp_path / "charge.txt") == 1

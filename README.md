@@ -72,8 +72,8 @@ the timing requirements and the area.
 | vcm_range (own row) | 0.62 to 0.75 V | 0.651 to 0.718 V | fast, slow | schematic | dac |
 | dac_run_charge (own row): DAC1 charge of each run of ones | <= 1 fC | 0.25 fC | tt | schematic | dac_charge |
 | dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input | <= 1 fC | 0.84 fC | slow | schematic | dac_charge |
-| dac_run_charge_held (own row): the same with iin held by OTA1 in place | <= 0.3 fC | 0.097 fC | fast | schematic | dac_charge |
-| dac_run_charge_mismatch (own row): the same with 3 mismatch draws, 20 mV small input | <= 0.5 fC | 0.34 fC | fast, draw 3 | schematic | dac_charge |
+| dac_run_charge_held (own row): the same with iin held by OTA1 in place | <= 0.3 fC | 0.097 fC | fast | schematic | dac_charge_held |
+| dac_run_charge_mismatch (own row): the same with 3 mismatch draws, 20 mV small input | <= 0.5 fC | 0.34 fC | fast, draw 3 | schematic | dac_charge_held |
 | DAC core DRC and LVS (signoff/dac_core.toml) | 0 errors, match | 0 errors, match | | drawn layout | drc, lvs |
 | dac_core_flatness (own row): DAC1 and DAC2 over a 0.44 to 0.87 V drain, 1.08 V | <= 0.3 % | 0.22 % | fast | extracted DAC core | dac_core |
 | latchup_tie_distance, wide_metal_spacing (own rows) | 0, 0 | 0, 0 | | drawn layout | rules |
@@ -261,7 +261,8 @@ the parameter file is one that the model testbench wrote
 | reset | whole circuit with the bias settled and the clock stopped: 2 uA into iin with DAC1 held on dump, the integrators let drift 0.35 to 0.7 V off, then rst_n falls | reset_settle |
 | leakage | DC: the reset switches off and the input clamp, x1 swept over vcm +-0.2 V and x2 over vcm +-0.3 V, iin held at vcm; the current they put into iin | iin_leakage |
 | overload | whole circuit as in density at 1 uA, 3 uA for 100 clocks after the 20 settling clocks, then 1 uA again; iin's peak, and the density of the 300 clocks from 50 clocks after the input returns | overload_iin, overload_density |
-| dac_charge | clock, comparator, latch, switch buffers, DAC and dump buffer, in two pairs of chains: iin held at a copy of vcm, and iin held by OTA1 in place with C1 and R12; the charge into iin in each clock for every pair of previous and present bits, with comparator inputs of 3 mV and 150 mV (20 mV and 150 mV in the mismatch draws) | dac_run_charge, dac_input_charge, dac_run_charge_held, dac_run_charge_mismatch |
+| dac_charge | clock, comparator, latch, switch buffers, DAC and dump buffer, in two chains with iin held at a copy of vcm; the charge into iin in each clock for every pair of previous and present bits, with comparator inputs of 3 mV and 150 mV | dac_run_charge, dac_input_charge |
+| dac_charge_held | the same two chains with iin held by OTA1 in place with C1 and R12 (20 mV and 150 mV in the mismatch draws) | dac_run_charge_held, dac_run_charge_mismatch |
 | dump_loop | loop gain of the dump buffer with its load, opened at its sense input, DAC1 on dump and on iin | pm_dump |
 | dac_core (signoff/dac_core.toml) | the DAC core alone from ideal 2 uA and 1 uA references, both outputs swept over 0.44 to 0.87 V at 1.08 V | dac_core_flatness |
 | model | block simulations at the corner (DAC and centring currents in both states, both integrators' transfer in place, R12, both OTAs' output ranges, the comparator's threshold and noise, DAC1's edge charges, the input-referred noise spectrum), then the model under Verilator for the 0.9 uA tone, 1024 + 65536 clocks | sndr, sndr_stretch |
