@@ -54,14 +54,14 @@ follows the passives, though no HBT is used.
 Results
 -------
 
-The figures come from ``make crossings``, run on 2026-12-26 at commit 7a3db58
-with uncommitted changes, which runs one ``signoff sim`` for each testbench at
-each crossing with ``--samples 0``, so rows with mismatch samples are not
-judged here. Each row, limit, figure and verdict below is copied from the table
-that signoff sim wrote for the run (spec/table.md), and a figure that signoff
-did not report met is followed by its verdict. Rows that the specification
-binds at the typical corner alone are shown for comparison. A dash stands for a
-run that gave no figure.
+The figures come from ``make crossings``, run on 2026-12-26 at commit 487b36f,
+which runs one ``signoff sim`` for each testbench at each crossing with
+``--samples 0``, so rows with mismatch samples are not judged here. Each row,
+limit, figure and verdict below is copied from the table that signoff sim wrote
+for the run (spec/table.md), and a figure that signoff did not report met is
+followed by its verdict. Rows that the specification binds at the typical
+corner alone are shown for comparison. A dash stands for a run that gave no
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ run that gave no figure.
      - at most 60
      - 40.83
      - 40.945
-     - -
+     - 39.283
      - 40.063
      - 40.292
      - 39.291
@@ -151,7 +151,7 @@ run that gave no figure.
      - at most 45
      - 40.83
      - 40.945
-     - -
+     - 39.283
      - 40.063
      - 40.292
      - 39.291
@@ -159,22 +159,22 @@ run that gave no figure.
    * - stability
      - First integrator OTA phase margin (schematic) (deg)
      - at least 60
-     - 72.634
-     - 72.36
-     - -
-     - 67.468
-     - 76.241
-     - 67.298
-     - 77.041
+     - 72.599
+     - 72.324
+     - 71.004
+     - 67.424
+     - 76.203
+     - 67.25
+     - 77.007
    * - stability
      - Second integrator OTA phase margin (schematic) (deg)
      - at least 60
      - 97.96
      - 98.826
-     - -
+     - 98.075
      - 93.628
      - 102.51
-     - 92.591
+     - 92.59
      - 103.9
    * - polarity
      - q with x2 = vcm + 5 mV (transistors) (x vdd)
@@ -199,33 +199,33 @@ run that gave no figure.
    * - dac_charge
      - Charge that DAC1 adds to iin with each run of ones, from its two edges, for a small and a large comparator input (transistors) (fC)
      - at most 1
-     - 0.0063
-     - 0.1831
-     - 0.2482
-     - 0.2532
-     - 0.2519
-     - 0.0165
-     - 0.2255
+     - 0.0113
+     - 0.1801
+     - 0.2466
+     - 0.2474
+     - 0.2496
+     - 0.0119
+     - 0.228
    * - dac_charge
      - Change of DAC1's charge at an edge between a 3 mV and a 150 mV comparator input (transistors) (fC)
      - at most 1
-     - 0.7632
-     - 0.3676
-     - 0.1816
-     - 0.3524
-     - 0.3511
-     - 0.8542
-     - 0.2437
-   * - dac_charge
+     - 0.7618
+     - 0.3672
+     - 0.1808
+     - 0.3553
+     - 0.3526
+     - 0.8546
+     - 0.2467
+   * - dac_charge_held
      - Charge that DAC1 adds to iin with each run of ones, with iin held by OTA1 in place, for a small and a large comparator input (transistors) (fC)
      - at most 0.3
-     - 0.08
-     - 0.0712
-     - 0.1102
-     - 0.0964
-     - 0.0862
-     - 0.0777
-     - 0.0827
+     - 0.0832
+     - 0.0717
+     - 0.1078
+     - 0.0974
+     - 0.0868
+     - 0.0808
+     - 0.0819
    * - reset
      - Larger of x1 - iin and x2 - vg2 10 us after rst_n falls, clock stopped, from 0.3 V or more with 2 uA through the C1 switch (transistors) (mV)
      - at most 5
@@ -249,43 +249,43 @@ run that gave no figure.
    * - model
      - SNDR, 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks (model) (dB)
      - at least 76
-     - 82.3
+     - 82.36
+     - 82.253
      - 82.448
-     - -
-     - 82.444
-     - 82.487
-     - 82.056
-     - 82.12
+     - 82.319
+     - 82.566
+     - 82.2
+     - 82.161
    * - model
      - SNDR, stretch (model) (dB)
      - at least 82
-     - 82.3
+     - 82.36
+     - 82.253
      - 82.448
-     - -
-     - 82.444
-     - 82.487
-     - 82.056
-     - 82.12
+     - 82.319
+     - 82.566
+     - 82.2
+     - 82.161
    * - model
      - Worst harmonic of the 0.9 uA tone below the tone, worst of eight noise seeds (model) (dB)
      - at least 87
-     - 90.246
-     - 89.684
-     - -
-     - 90.987
-     - 89.739
-     - 90.379
-     - 89.44
+     - 89.872
+     - 89.703
+     - 90.615
+     - 89.713
+     - 90.264
+     - 89.329
+     - 88.936
    * - model
      - SNDR, power mean of the eight noise seeds (model, the testbench's sndr.txt) (dB)
      - no limit
-     - 83.04
-     - 83.09
-     - -
-     - 83.20
-     - 83.20
-     - 82.85
-     - 82.95
+     - 83.00
+     - 83.05
+     - 83.32
+     - 83.08
+     - 83.29
+     - 82.98
+     - 82.89
    * - density
      - Bit-density error at 0.2, 1.0 and 1.8 uA, typical (transistors) (%FS)
      - at most 2
@@ -340,19 +340,4 @@ run that gave no figure.
 Misses and runs with no figure
 ------------------------------
 
-- ff_cold_high, noise testbench: no figure for the row 'Input-referred circuit
-  noise, 10 Hz to 1 kHz, .noise estimate (schematic)' (not measured).
-- ff_cold_high, noise testbench: no figure for the row 'Input-referred circuit
-  noise, stretch' (not measured (stretch)).
-- ff_cold_high, stability testbench: no figure for the row 'First integrator
-  OTA phase margin (schematic)' (not measured).
-- ff_cold_high, stability testbench: no figure for the row 'Second integrator
-  OTA phase margin (schematic)' (not measured).
-- ff_cold_high, model testbench: no figure for the row 'SNDR, 0.9 uA peak at
-  101.5625 Hz on 1 uA, 65536 clocks (model)' (not measured).
-- ff_cold_high, model testbench: no figure for the row 'SNDR, stretch (model)'
-  (not measured (stretch)).
-- ff_cold_high, model testbench: no figure for the row 'Worst harmonic of the
-  0.9 uA tone below the tone, worst of eight noise seeds (model)' (not
-  measured).
-- ff_cold_high, model testbench: the model testbench wrote no sndr.txt.
+Every run gave its figures, and signoff sim reports every row met.

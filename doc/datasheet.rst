@@ -396,10 +396,10 @@ The worst harmonic over the eight runs is 89.7 dB below the tone (fast).
 dump is held at iin's level by the dump buffer, so with iin held by OTA1 in
 place the two edges of DAC1 cancel to 0.1 fC or less for each run of ones,
 and to 0.34 fC in three mismatch draws, with equal DAC1 switches. At the
-crossings of the ranges (doc/crossings.rst) the lowest SNDR is 82.1 to
-82.5 dB and a run of ones adds 0.11 fC at most; at ff, -20 C, 1.32 V the
-small-signal testbenches find no operating point, an open case listed in
-signoff/pending.
+crossings of the ranges (make crossings at commit 487b36f,
+doc/crossings.rst) the lowest SNDR is 82.2 to 82.6 dB, the power mean 82.9
+to 83.3 dB, the worst harmonic 88.9 dB or more below the tone, and a run of
+ones adds 0.11 fC at most.
 
 The input range over which neither integrator reaches its output limit comes
 from ``make linearity`` at commit 7a3db58 (model, doc/linearity.rst): 0.02 to

@@ -277,8 +277,7 @@ X2.
      - rows dac_run_charge, dac_run_charge_held, dac_run_charge_mismatch
        and pm_dump at every corner: 0.25, 0.097 and 0.34 fC and 67.7 degrees
        at worst in the CI run of commit 7a3db58 (schematic, extracted DAC
-       core); dac_charge, dump_loop and model at the seven crossings (make
-       crossings at commit 7a3db58): 0.11 fC held, 65.3 degrees, SNDR 82.1 dB
-       lowest and the worst harmonic 89.4 dB below the tone. At ff, -20 C,
-       1.32 V the model testbench finds no operating point for its
-       small-signal decks, a case open in signoff/pending.
+       core); dac_charge, dac_charge_held, dump_loop and model at the seven
+       crossings (make crossings at commit 487b36f): 0.11 fC held, 65.3
+       degrees, SNDR 82.2 dB lowest and the worst harmonic 88.9 dB below the
+       tone.

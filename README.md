@@ -166,22 +166,21 @@ cost both bias loop margin and power-up time.
 
 ### Crossings
 
-Each block's shortest testbench, the model, reset, leakage, overload and
-dump_loop testbenches among them, was also run at seven crossings of the
-specification's ranges (`make crossings`, outside CI; doc/crossings.rst has the
-table and the run, which was made at commit 7a3db58 with only documentation
-and the Makefile's list of testbenches changed beside it; schematic, with the
-DAC core extracted). Every row that gates is met wherever a figure was made.
-The tightest are powerup_settle, 71.9 us at ff, 85 C, 1.32 V with rsil and
-cap_cmim at wcs, dac_input_charge, 0.85 fC at ss, -20 C, 1.08 V with the
+Each block's shortest testbench, the model, reset, leakage, overload,
+dac_charge_held and dump_loop testbenches among them, was also run at seven
+crossings of the specification's ranges (`make crossings` at commit 487b36f,
+outside CI; doc/crossings.rst has the table; schematic, with the DAC core
+extracted). Every run gave its figures and every row that gates is met at all
+seven. The tightest are powerup_settle, 71.9 us at ff, 85 C, 1.32 V with rsil
+and cap_cmim at wcs, dac_input_charge, 0.85 fC at ss, -20 C, 1.08 V with the
 passives at bcs, and overload_density, 1.33 %FS at tt with the passives at
-wcs. The lowest SNDR of the eight seeds is 82.1 to 82.5 dB and the power mean
-82.9 to 83.2 dB, the worst harmonic 89.4 dB or more below the tone, and a run
-of ones with iin held by OTA1 adds 0.11 fC at most. One case is open and
-stands in signoff/pending: at ff, -20 C, 1.32 V the noise, stability and model
-testbenches find no DC operating point since the dump buffer joined their
-circuit, so there is no noise, phase-margin or SNDR figure there (see
-doc/failures.rst).
+wcs. The lowest SNDR of the eight seeds is 82.2 to 82.6 dB and the power mean
+82.9 to 83.3 dB, the worst harmonic 88.9 dB or more below the tone (ff, 85 C,
+1.32 V, passives at wcs), and a run of ones with iin held by OTA1 adds
+0.11 fC at most. At ff, -20 C, 1.32 V the small-signal testbenches found no
+DC operating point until a fixed 2 uA photocurrent took the bulk of DAC1's
+current off the servo (see doc/failures.rst); noise there is 39.3 pA and the
+phase margins 71.0 and 98.1 degrees.
 
 ### Run time
 
