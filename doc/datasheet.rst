@@ -11,7 +11,7 @@ with precise gain, whose cascodes take their gate from one diode-connected
 generator, so both mirror drains sit at equal voltages. It is drawn as a
 common-centroid array. Clocked at 512 kHz, the modulator digitises 10 Hz to
 1 kHz with 82.1 dB SNDR at the worst corner, the lowest of eight noise
-seeds (82.9 to 83.3 dB in power mean over the corners). The digital block dsm_ctrl
+seeds (83.0 to 83.3 dB in power mean over the corners). The digital block dsm_ctrl
 retimes the bitstream and marks the samples that a decimator may use.
 
 Block diagram
@@ -146,7 +146,7 @@ Results
 -------
 
 Every figure below comes from one CI run: ``.ci/run`` on a clean clone of
-commit 7a3db58 with an empty HOME, which ran ``signoff run`` on
+commit 4154000 with an empty HOME, which ran ``signoff run`` on
 signoff/verapulse.toml and signoff/dac_core.toml. Each row takes its worst
 case over the corners tt, slow (ss, -20 C, 1.08 V, passives wcs) and fast (ff,
 85 C, 1.32 V, passives bcs). The source says what was simulated. Schematic
@@ -205,7 +205,7 @@ ended SIGNOFF PASS.
      - noise
    * - pm_int1: first integrator phase margin
      - >= 60 deg
-     - 68.0 deg
+     - 67.9 deg
      - fast
      - schematic
      - stability
@@ -224,7 +224,7 @@ ended SIGNOFF PASS.
    * - sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest
        of eight noise seeds
      - >= 76 dB
-     - 82.1 dB (power mean 82.9 dB)
+     - 82.1 dB (power mean 83.0 dB)
      - fast
      - model
      - model
@@ -237,7 +237,7 @@ ended SIGNOFF PASS.
    * - sndr_harmonic (own row): worst harmonic of the tone over the eight
        seeds, below the tone
      - >= 87 dB
-     - 89.7 dB
+     - 90.2 dB
      - fast
      - model
      - model
@@ -336,8 +336,8 @@ ended SIGNOFF PASS.
    * - dac_run_charge_mismatch (own row): the same with 3 mismatch draws,
        20 mV small input
      - <= 0.5 fC
-     - 0.34 fC
-     - fast, draw 3
+     - 0.22 fC
+     - slow, draw 2
      - schematic
      - dac_charge_held
    * - DAC core DRC and LVS (signoff/dac_core.toml)
@@ -388,14 +388,14 @@ ended SIGNOFF PASS.
 
 Every row is met at every corner, the stretch rows too. The model testbench
 runs the tone with the noise seeds 1 to 8 at every corner. The lowest SNDR is
-82.6, 82.5 and 82.1 dB at tt, slow and fast, and the power mean (the SNDR of
-the mean noise and distortion power) 83.3, 83.2 and 82.9 dB, set by the
+82.3, 82.5 and 82.1 dB at tt, slow and fast, and the power mean (the SNDR of
+the mean noise and distortion power) 83.2, 83.3 and 83.0 dB, set by the
 circuit noise (40 pA fitted in band) and the photodiode's shot noise (17.8 pA
 at 1 uA). Seed 1 alone gives 84.0 to 84.2 dB, which earlier releases quoted.
-The worst harmonic over the eight runs is 89.7 dB below the tone (fast).
+The worst harmonic over the eight runs is 90.2 dB below the tone (fast).
 dump is held at iin's level by the dump buffer, so with iin held by OTA1 in
 place the two edges of DAC1 cancel to 0.1 fC or less for each run of ones,
-and to 0.34 fC in three mismatch draws, with equal DAC1 switches. At the
+and to 0.22 fC in three mismatch draws, with equal DAC1 switches. At the
 crossings of the ranges (make crossings at commit 487b36f,
 doc/crossings.rst) the lowest SNDR is 82.2 to 82.6 dB, the power mean 82.9
 to 83.3 dB, the worst harmonic 88.9 dB or more below the tone, and a run of
@@ -469,7 +469,7 @@ schematic.
    * - first integrator leak G1 (pS)
      - 67
      - 24
-     - 445
+     - 446
    * - C2 in place, from x1 through R12 to x2 (pF)
      - 40.58
      - 44.59
@@ -639,7 +639,7 @@ folder that its caption names.
 
    Output spectrum of the model at fast, the worst corner for SNDR, for seed
    4, the lowest of the eight (model, run folder
-   build/signoff/verapulse/spec/model/fast of the CI run of commit 7a3db58). A
+   build/signoff/verapulse/spec/model/fast of the CI run of commit 4154000). A
    0.9 uA peak tone at 101.5625 Hz on 1 uA, 65536 clocks after 1024 settling
    clocks, 4-term Blackman-Harris window. The shaded band gives 82.1 dB of
    SNDR.
@@ -649,14 +649,15 @@ folder that its caption names.
    DAC1 current against the virtual-ground voltage at vdd = 1.08 V, as the
    change from its value at vcm (extracted DAC core, schematic bias and
    switches; run folders build/signoff/verapulse/spec/dac/CORNER_vdd_1.08 of
-   the CI run of commit 7a3db58). The dashed lines mark +-150 mV.
+   the CI run of commit 7a3db58, whose dac testbench and circuits are those
+   of commit 4154000). The dashed lines mark +-150 mV.
 
 .. figure:: input_noise.png
 
    Input-referred circuit noise density from .noise, with the fitted white
    plus 1/f line dashed (schematic, extracted DAC core; run folders
    build/signoff/verapulse/spec/model/CORNER/blocks/input_noise of the CI run
-   of commit 7a3db58). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
+   of commit 4154000). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
    1/f corner 92 to 117 Hz.
 
 .. figure:: density_error.png

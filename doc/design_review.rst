@@ -275,8 +275,8 @@ X2.
        again (2/2), with equal drivers, and the bias cell's helper sinks run
        from a bias unit of their own.
      - rows dac_run_charge, dac_run_charge_held, dac_run_charge_mismatch
-       and pm_dump at every corner: 0.25, 0.097 and 0.34 fC and 67.7 degrees
-       at worst in the CI run of commit 7a3db58 (schematic, extracted DAC
+       and pm_dump at every corner: 0.25, 0.097 and 0.22 fC and 67.7 degrees
+       at worst in the CI run of commit 4154000 (schematic, extracted DAC
        core); dac_charge, dac_charge_held, dump_loop and model at the seven
        crossings (make crossings at commit 487b36f): 0.11 fC held, 65.3
        degrees, SNDR 82.2 dB lowest and the worst harmonic 88.9 dB below the

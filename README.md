@@ -33,7 +33,7 @@ settling clocks after reset have passed. The datasheet is doc/datasheet.rst.
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
-7a3db58 with an empty HOME, on 2026-12-26, which ran `signoff run` on both
+4154000 with an empty HOME, on 2026-12-26, which ran `signoff run` on both
 configurations. Both ended SIGNOFF PASS. The DAC core is drawn, and every testbench that
 holds it simulates its extraction (Magic, capacitance only).
 Every other block is simulated from its schematic. The SNDR comes from the
@@ -52,12 +52,12 @@ the timing requirements and the area.
 | dac_flatness: DAC current over vcm +-150 mV, 1.08 V | <= 0.3 % | 0.135 % | fast | extracted DAC core | dac |
 | noise: input-referred, 10 Hz to 1 kHz (.noise estimate, 1000 points a decade) | <= 60 pA | 41.0 pA | fast | schematic | noise |
 | noise_stretch | <= 45 pA | 41.0 pA | fast | schematic | noise |
-| pm_int1: first integrator phase margin | >= 60 deg | 68.0 deg | fast | schematic | stability |
+| pm_int1: first integrator phase margin | >= 60 deg | 67.9 deg | fast | schematic | stability |
 | pm_int2: second integrator phase margin | >= 60 deg | 94.6 deg | fast | schematic | stability |
 | power: total at 1 uA, tt | <= 100 uW | 45.7 uW | tt | schematic | density |
-| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest of eight noise seeds | >= 76 dB | 82.1 dB (power mean 82.9 dB) | fast | model | model |
+| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest of eight noise seeds | >= 76 dB | 82.1 dB (power mean 83.0 dB) | fast | model | model |
 | sndr_stretch | >= 82 dB | 82.1 dB | fast | model | model |
-| sndr_harmonic (own row): worst harmonic of the tone over the eight seeds, below the tone | >= 87 dB | 89.7 dB | fast | model | model |
+| sndr_harmonic (own row): worst harmonic of the tone over the eight seeds, below the tone | >= 87 dB | 90.2 dB | fast | model | model |
 | model_agreement: model against transistors at 0.2, 1.0, 1.8 uA | <= 1.5 %FS | 0 %FS | every corner and input | model and schematic | agreement |
 | logic_bench: failures of the self-checking testbench | 0 | 0 | no corner | RTL (Icarus) | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL (Icarus) | logic |
@@ -73,7 +73,7 @@ the timing requirements and the area.
 | dac_run_charge (own row): DAC1 charge of each run of ones | <= 1 fC | 0.25 fC | tt | schematic | dac_charge |
 | dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input | <= 1 fC | 0.84 fC | slow | schematic | dac_charge |
 | dac_run_charge_held (own row): the same with iin held by OTA1 in place | <= 0.3 fC | 0.097 fC | fast | schematic | dac_charge_held |
-| dac_run_charge_mismatch (own row): the same with 3 mismatch draws, 20 mV small input | <= 0.5 fC | 0.34 fC | fast, draw 3 | schematic | dac_charge_held |
+| dac_run_charge_mismatch (own row): the same with 3 mismatch draws, 20 mV small input | <= 0.5 fC | 0.22 fC | slow, draw 2 | schematic | dac_charge_held |
 | DAC core DRC and LVS (signoff/dac_core.toml) | 0 errors, match | 0 errors, match | | drawn layout | drc, lvs |
 | dac_core_flatness (own row): DAC1 and DAC2 over a 0.44 to 0.87 V drain, 1.08 V | <= 0.3 % | 0.22 % | fast | extracted DAC core | dac_core |
 | latchup_tie_distance, wide_metal_spacing (own rows) | 0, 0 | 0, 0 | | drawn layout | rules |
@@ -130,9 +130,9 @@ error of the 300-clock window there stays within 0.33 %FS at tt and slow and
 
 The model testbench runs the tone with eight fixed noise seeds (1 to 8) at
 every corner, and the sndr row takes the lowest. In the CI run above the
-lowest is 82.6, 82.5 and 82.1 dB at tt, slow and fast, and the power mean
-(the SNDR of the mean noise and distortion power over the seeds) 83.3, 83.2
-and 82.9 dB. Seed 1 alone, which earlier testbenches used, gave 84.0 to
+lowest is 82.3, 82.5 and 82.1 dB at tt, slow and fast, and the power mean
+(the SNDR of the mean noise and distortion power over the seeds) 83.2, 83.3
+and 83.0 dB. Seed 1 alone, which earlier testbenches used, gave 84.0 to
 84.2 dB. The model's output spectrum at fast, the worst corner for SNDR, for
 its lowest seed (seed 4), from the model testbench of the CI run above
 (model, 82.1 dB):
@@ -184,16 +184,21 @@ phase margins 71.0 and 98.1 degrees.
 
 ### Run time
 
-`make typical` takes 2 min 33 s on this machine with one other simulation
-running beside it (the working tree that became the commit after 7a3db58,
-whose circuits are those of 7a3db58; load average about 1.5). The CI run above
-took 47 min 18 s on the 8 cores of this machine, while the crossing runs, the
-linearity record and other simulations shared them (load average 9 to 19),
-and used 214 minutes of processor time. The model testbench takes about 3
-minutes a corner (its block simulations, most of it the four chains of the
-dac_charge testbench) and the agreement testbench 3 to 6 minutes (the same
-block simulations beside three whole-circuit transients); the flow of
-dsm_ctrl takes under a minute.
+`make typical` takes 2 min 28 s on this machine with nothing else running
+(commit 487b36f, whose circuits and density testbench are those of the CI run
+above). The CI run above took 24 min 5 s on the 8 cores of this machine with
+nothing else running, and used 165 minutes of processor time; the spec check
+took 20.5 min of it and the planted faults 3 min. The density testbench's 36
+runs (three inputs and the mismatch draws at three corners, about 2.6 minutes
+each) make up more than half of the spec check's simulation time. The model
+testbench takes 2.3 to 2.8 minutes a corner (its block simulations, most of it
+the two chains of the dac_charge_held testbench) and the agreement testbench
+about 5.3 minutes (the same block simulations beside three whole-circuit
+transients); the flow of dsm_ctrl
+takes under a minute. The chains held by OTA1 have a testbench of their own
+(dac_charge_held) so that the model's block simulations and the mismatch
+draws run only the two chains they read, which took the CI run from 30 min
+33 s (commit fe54ab5, four chains in one testbench) to 24 min 5 s.
 
 In the density testbench at halved tolerances (reltol=5e-5, trtol=3.5), run
 outside CI on the working tree that became commit 633822e, the counts of ones
