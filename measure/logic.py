@@ -15,14 +15,18 @@ PARAMS = ROOT / "tests" / "cases" / "model_nominal.params"
 BENCH_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "rtl" / "dsm_ctrl.sv", ROOT / "rtl" / "dsm_ctrl_tb.sv"]
 RESET_SOURCES = [ROOT / "rtl" / "dsm_ctrl.sv", ROOT / "rtl" / "dsm_ctrl_reset_tb.sv"]
 
+# the kit's Verilog models of its standard cells (dsm_ctrl holds its clock-gating cell)
+KIT_CELLS = ("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
+             "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v")
+
 # A tone as input, so that q has runs of both values.
 TONE = {"iin_dc_a": 1e-6, "iin_peak_a": 0.9e-6, "iin_hz": 2000.0}
 NOISE_LINES = 1000
 NOISE_SEED = 1
 
 # fewer checks than this means a testbench stopped early
-BENCH_MIN_CHECKS = 1000
-RESET_MIN_CHECKS = 50
+BENCH_MIN_CHECKS = 2000
+RESET_MIN_CHECKS = 120
 
 TOOL_ERROR = re.compile(r"VVP ERROR|FATAL|%Fatal", re.I)
 REPORTED = re.compile(r"^(failure|error) at .*$", re.M)
@@ -42,11 +46,24 @@ def write_noise(path, params_path, lines, seed):
     return path
 
 
+def kit_cells():
+    """The kit's cell models, which must all be there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LogicError("PDK_ROOT is not set, so the kit's cell models can't be found")
+    paths = [Path(root) / name for name in KIT_CELLS]
+    for path in paths:
+        if not path.is_file():
+            raise LogicError(f"the kit's cell models are missing: {path}")
+    return paths
+
+
 def icarus(sources, work, name, plusargs=()):
-    """Compile and run one testbench; returns what it printed."""
+    """Compile and run one testbench, whose top module is name; returns what it printed."""
     compiled = work / f"{name}.vvp"
+    libraries = [argument for path in kit_cells() for argument in ("-l", str(path))]
     steps = [
-        ["iverilog", "-g2012", "-o", str(compiled), *map(str, sources)],
+        ["iverilog", "-g2012", "-s", name, "-o", str(compiled), *map(str, sources), *libraries],
         ["vvp", "-n", str(compiled), *plusargs],
     ]
     printed = ""
@@ -76,8 +93,8 @@ def count(printed, name, source):
 
 
 def run(work):
-    """(failures, unknown_outputs) of the two testbenches, built in work."""
-    work = Path(work)
+    """(failures, unknown_outputs, pd_clock_edges) of the two testbenches, built in work."""
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     noise = write_noise(work / "noise.txt", PARAMS, NOISE_LINES, NOISE_SEED)
     try:
@@ -95,7 +112,8 @@ def run(work):
         raise LogicError(f"dsm_ctrl_tb made {checks} checks, at least {BENCH_MIN_CHECKS} are expected")
     if (checks := count(reset, "checks", "dsm_ctrl_reset_tb")) < RESET_MIN_CHECKS:
         raise LogicError(f"dsm_ctrl_reset_tb made {checks} checks, at least {RESET_MIN_CHECKS} are expected")
-    return count(bench, "failures", "dsm_ctrl_tb"), count(reset, "unknown_outputs", "dsm_ctrl_reset_tb")
+    pd_clock_edges = count(bench, "pd_clock_edges", "dsm_ctrl_tb") + count(reset, "pd_clock_edges", "dsm_ctrl_reset_tb")
+    return count(bench, "failures", "dsm_ctrl_tb"), count(reset, "unknown_outputs", "dsm_ctrl_reset_tb"), pd_clock_edges
 
 
 def main(argv=None):
@@ -105,12 +123,13 @@ def main(argv=None):
     with tempfile.TemporaryDirectory(prefix="dsm_logic_") as scratch:
         work = args.work or os.environ.get("SIGNOFF_DIR") or scratch
         try:
-            failures, unknown_outputs = run(work)
+            failures, unknown_outputs, pd_clock_edges = run(work)
         except (LogicError, OSError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
+    print(f"pd_clock_edges = {pd_clock_edges}")
     return 0
 
 

@@ -5,9 +5,12 @@ module dsm_ctrl_tb;
 
   localparam int FIRST_VALID_RISE = 21;
   localparam real CLOCK_START_NS = 1000.0;
+  // rst_n stays low for 80 us after pd falls
+  localparam int WAKE_CLOCKS = 41;
 
   logic clk = 1'b0;
   logic rst_n;
+  logic pd = 1'b0;
   logic q;
   logic bs;
   logic valid;
@@ -18,9 +21,13 @@ module dsm_ctrl_tb;
   logic expected_valid = 1'bx;
   int   checks = 0;
   int   failures = 0;
+  bit   edge_passed = 1'b0;
+  bit   closing_pulse = 1'b0;
+  int   pd_clock_edges = 0;
+  int   pd_q_changes = 0;
 
   dsm_model model (.clk(clk), .rst_n(rst_n), .q(q));
-  dsm_ctrl dut (.clk(clk), .rst_n(rst_n), .q(q), .bs(bs), .valid(valid));
+  dsm_ctrl dut (.clk(clk), .rst_n(rst_n), .pd(pd), .q(q), .bs(bs), .valid(valid));
 
   task automatic compare(input string where);
     // nothing is known before the first reset
@@ -48,6 +55,10 @@ module dsm_ctrl_tb;
   end
 
   // expected outputs, from q and our own count of rising edges
+  function automatic bit active();
+    return rst_n === 1'b1 && pd === 1'b0;
+  endfunction
+
   always @(negedge rst_n) begin
     rises = 0;
     expected_bs = 1'b0;
@@ -60,15 +71,30 @@ module dsm_ctrl_tb;
     #1 compare("rst_n rose");
   end
 
+  always @(posedge pd) begin
+    rises = 0;
+    expected_bs = 1'b0;
+    expected_valid = 1'b0;
+    #1 compare("pd rose");
+  end
+
+  always @(negedge pd) begin
+    rises = 0;
+    #1 compare("pd fell");
+  end
+
+  // The clock gate lets a rising edge through only if pd was low before it, and
+  // the falling edge after a blocked rising edge never reaches the flip-flops.
   always @(posedge clk) begin
-    if (rst_n === 1'b1)
+    edge_passed = (pd === 1'b0);
+    if (active())
       rises++;
     #1 compare("rising edge");
     #(period_ns / 4) compare("high phase");
   end
 
   always @(negedge clk) begin
-    if (rst_n === 1'b1) begin
+    if (active() && edge_passed) begin
       if (q !== 1'b0 && q !== 1'b1) begin
         failures++;
         $display("failure at %0.3f ns: q = %b at a falling edge", $realtime, q);
@@ -79,7 +105,27 @@ module dsm_ctrl_tb;
     #1 compare("falling edge");
   end
 
-  // resets: at power-up, in mid-run for three clocks, and a short pulse
+  // clock edges at the flip-flops in power-down
+  // A pulse already high when pd rises ends with clk, and its falling edge is allowed.
+  always @(posedge pd)
+    closing_pulse = (dut.gated_clk === 1'b1);
+
+  always @(dut.gated_clk) begin
+    if (pd === 1'b1) begin
+      if (closing_pulse && dut.gated_clk === 1'b0) begin
+        closing_pulse = 1'b0;
+      end else begin
+        pd_clock_edges++;
+        $display("failure at %0.3f ns: gated clock edge to %b with pd high", $realtime, dut.gated_clk);
+      end
+    end
+  end
+
+  always @(q)
+    if (pd === 1'b1)
+      pd_q_changes++;
+
+  // resets: at power-up, in mid-run for three clocks, and a short pulse, then power-down
   initial begin
     wait (model.loaded);
     #10 rst_n = 1'b0;
@@ -96,10 +142,59 @@ module dsm_ctrl_tb;
     #(0.2 * period_ns) rst_n = 1'b0;
     #(0.1 * period_ns) rst_n = 1'b1;
     repeat (60) @(posedge clk);
+
+    // pd alone, rising with clk low, while q runs on
+    #(0.7 * period_ns) pd = 1'b1;
+    repeat (30) @(posedge clk);
+
+    // then rst_n falls, and pd falls with clk high; rst_n rises 80 us later
+    #(0.4 * period_ns) rst_n = 1'b0;
+    repeat (5) @(posedge clk);
+    #(0.2 * period_ns) pd = 1'b0;
+    repeat (WAKE_CLOCKS) @(posedge clk);
+    #(0.6 * period_ns) rst_n = 1'b1;
+    repeat (60) @(posedge clk);
+
+    // rst_n and pd together, pd rising with clk high and falling with clk low
+    #(0.25 * period_ns) rst_n = 1'b0;
+    #(0.05 * period_ns) pd = 1'b1;
+    repeat (20) @(posedge clk);
+    #(0.8 * period_ns) pd = 1'b0;
+    repeat (WAKE_CLOCKS) @(posedge clk);
+    #(0.3 * period_ns) rst_n = 1'b1;
+    repeat (60) @(posedge clk);
+
+    // pd pulses with rst_n high, in either phase of clk
+    // The first pulse ends in a high phase with q = 1, where a falling edge that
+    // slipped past the gate would load bs.
+    #(0.2 * period_ns) pd = 1'b1;
+    repeat (10) @(posedge clk);
+    #(0.3 * period_ns);
+    for (int n = 0; n < 50 && q !== 1'b1; n++) begin
+      @(posedge clk);
+      #(0.3 * period_ns);
+    end
+    if (q !== 1'b1) begin
+      failures++;
+      $display("failure at %0.3f ns: q stayed 0 for 50 clocks in pd", $realtime);
+    end
+    pd = 1'b0;
+    repeat (40) @(posedge clk);
+    #(0.9 * period_ns) pd = 1'b1;
+    repeat (10) @(posedge clk);
+    #(0.6 * period_ns) pd = 1'b0;
+    repeat (40) @(posedge clk);
     #(0.75 * period_ns);
+
+    // the pd checks mean little unless q kept changing in pd
+    if (pd_q_changes < 10) begin
+      failures++;
+      $display("failure at %0.3f ns: q changed only %0d times with pd high", $realtime, pd_q_changes);
+    end
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
+    $display("pd_clock_edges = %0d", pd_clock_edges);
     $finish;
   end
 

@@ -20,7 +20,7 @@ def figures(printed):
 
 def test_clean_design_passes(tmp_path, capsys):
     assert logic.main(["--work", str(tmp_path)]) == 0
-    assert figures(capsys.readouterr().out) == {"failures": "0", "unknown_outputs": "0"}
+    assert figures(capsys.readouterr().out) == {"failures": "0", "unknown_outputs": "0", "pd_clock_edges": "0"}
 
 
 def test_valid_one_clock_early_is_caught(tmp_path):
@@ -36,16 +36,77 @@ def test_valid_one_clock_early_is_caught(tmp_path):
     found = figures(result.stdout)
     assert int(found["failures"]) > 0
     assert found["unknown_outputs"] == "0"
+    assert found["pd_clock_edges"] == "0"
     assert "valid = 1 (expected 0)" in result.stderr
 
 
-def test_reset_without_async_reset_is_caught(tmp_path, monkeypatch, capsys):
+def changed_design(tmp_path, monkeypatch, old, new):
+    """Both testbenches on a copy of dsm_ctrl with one line changed."""
     source = (ROOT / "rtl" / "dsm_ctrl.sv").read_text()
-    broken = tmp_path / "dsm_ctrl.sv"
-    broken.write_text(source.replace("always_ff @(negedge clk or negedge rst_n)", "always_ff @(negedge clk)"))
-    monkeypatch.setattr(logic, "RESET_SOURCES", [broken, ROOT / "rtl" / "dsm_ctrl_reset_tb.sv"])
-    assert logic.main(["--work", str(tmp_path / "work")]) == 0
+    assert old in source
+    changed = tmp_path / "dsm_ctrl.sv"
+    changed.write_text(source.replace(old, new))
+    monkeypatch.setattr(logic, "BENCH_SOURCES", [ROOT / "model" / "dsm_model.sv", changed, ROOT / "rtl" / "dsm_ctrl_tb.sv"])
+    monkeypatch.setattr(logic, "RESET_SOURCES", [changed, ROOT / "rtl" / "dsm_ctrl_reset_tb.sv"])
+    return tmp_path / "work"
+
+
+def test_reset_without_async_reset_is_caught(tmp_path, monkeypatch, capsys):
+    work = changed_design(tmp_path, monkeypatch, "always_ff @(negedge gated_clk or negedge clear_n)", "always_ff @(negedge gated_clk)")
+    assert logic.main(["--work", str(work)]) == 0
     assert int(figures(capsys.readouterr().out)["unknown_outputs"]) > 0
+
+
+# power-down
+def test_clock_running_in_pd_is_counted_in_both_testbenches(tmp_path, monkeypatch, capsys):
+    work = changed_design(tmp_path, monkeypatch, ".GATE(~pd)", ".GATE(1'b1)")
+    assert logic.main(["--work", str(work)]) == 0
+    total = int(figures(capsys.readouterr().out)["pd_clock_edges"])
+    each = [logic.count((work / f"{name}.log").read_text(), "pd_clock_edges", name) for name in ("dsm_ctrl_tb", "dsm_ctrl_reset_tb")]
+    assert min(each) > 0
+    assert total == sum(each)
+
+
+def test_outputs_not_cleared_by_pd_are_caught(tmp_path, monkeypatch, capsys):
+    work = changed_design(tmp_path, monkeypatch, "assign clear_n = rst_n & ~pd;", "assign clear_n = rst_n;")
+    assert logic.main(["--work", str(work)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert int(found["failures"]) > 0
+    assert int(found["unknown_outputs"]) > 0
+    assert found["pd_clock_edges"] == "0"
+
+
+def test_count_kept_through_pd_is_caught(tmp_path, monkeypatch, capsys):
+    work = changed_design(tmp_path, monkeypatch, "always_ff @(posedge gated_clk or negedge clear_n) begin\n    if (!clear_n)",
+                          "always_ff @(posedge gated_clk or negedge rst_n) begin\n    if (!rst_n)")
+    assert logic.main(["--work", str(work)]) == 0
+    assert int(figures(capsys.readouterr().out)["failures"]) > 0
+
+
+def test_falling_edge_past_the_gate_is_caught(tmp_path, monkeypatch, capsys):
+    work = changed_design(tmp_path, monkeypatch, "always_ff @(negedge gated_clk", "always_ff @(negedge clk")
+    assert logic.main(["--work", str(work)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert int(found["failures"]) > 0
+    assert int(found["unknown_outputs"]) > 0
+
+
+def test_missing_kit_cells_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert logic.main(["--work", str(tmp_path / "work")]) == 1
+    assert "cell models are missing" in capsys.readouterr().err
+
+
+def test_unset_kit_root_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert logic.main(["--work", str(tmp_path / "work")]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_relative_work_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert logic.main(["--work", "work"]) == 0
+    assert figures(capsys.readouterr().out)["failures"] == "0"
 
 
 def test_count_needs_exactly_one_line():
