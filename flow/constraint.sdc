@@ -15,7 +15,7 @@ set_timing_derate -late 1.05
 # drive and load
 set_input_transition 0.2 [get_ports clk]
 set_input_transition 0.5 [get_ports q]
-set_input_transition 1.0 [get_ports rst_n]
+set_input_transition 1.0 [get_ports {rst_n pd}]
 set_load 0.01 [get_ports {bs valid}]
 
 # q settles a few ns after the rising edge and is taken on the falling edge.
@@ -34,3 +34,11 @@ set_output_delay -clock clk -min -1.0 [get_ports {bs valid}]
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# pd is asynchronous too. It reaches the clock gate's enable and, with rst_n, the
+# flip-flops' reset. The chip holds rst_n low whenever pd is high and for 80 us
+# after it falls, so a late decision of the gate's latch at either edge of pd
+# meets flip-flops held in reset. As for rst_n, the max delay keeps the net short.
+set_input_delay -clock clk 0.0 [get_ports pd]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd]
+set_false_path -hold -from [get_ports pd]
