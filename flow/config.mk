@@ -9,6 +9,10 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/dsm_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 
+# The RTL places the kit's clock gate sg13g2_lgcp_1 by name. The platform and
+# the Liberty mark it dont_use, which only keeps the tools from adding or
+# swapping in gates of their own, so ours stays as placed.
+
 # corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
