@@ -1,5 +1,5 @@
 * Bias: reference mirror, vcm and nbias
-.subckt bias vdd vss iref vcm iref_dac ik icentre nbias
+.subckt bias vdd vss iref vcm iref_dac ik icentre nbias pd pdb
 
 * reference mirror 1:2, L = 135 um for flicker noise
 XP0 iref pgate vdd vdd sg13_lv_pmos w=16u l=135u
@@ -36,12 +36,17 @@ XC2 zero vss cap_cmim w=75u l=75u
 XCp iref vss cap_cmim w=26u l=26u
 
 * start-up, released once nbias is up
-XPsu start vss vdd vdd sg13_lv_pmos w=0.5u l=80u
+* The pull-up's gate is on pd rather than vss, so the branch draws nothing in
+* power-down.
+XPsu start pd vdd vdd sg13_lv_pmos w=0.5u l=80u
 XNsu start nbias vss vss sg13_lv_nmos w=4u l=4u
 XNst pgate start vss vss sg13_lv_nmos w=1u l=1u
 
 * pgate pull-down when iref falls far
-XPsl vss iref pgate vdd sg13_lv_pmos w=1u l=4u
+* In power-down iref sits near vss with pgate at vdd, so XPsl is fully on and
+* the switch below it must open, or about 3 uA flow from the pull-up to vss.
+XPsl pulldown iref pgate vdd sg13_lv_pmos w=1u l=4u
+XSsl pulldown pdb vss vss sg13_lv_nmos w=1u l=2u
 
 * iref clamp, junctions only
 * Drain and source are both on iref so there is no channel to leak (an
@@ -76,5 +81,20 @@ XPg fgate pwide vdd vdd sg13_lv_pmos w=60u l=6u
 * vcm, PMOS diode near its zero-TC point
 XNfr fgate fgate vcm vss sg13_lv_nmos w=60u l=10u
 XPz vss vss vcm vcm sg13_lv_pmos w=2u l=19u
+
+* power-down
+XIn pdb pd vss vss sg13_lv_nmos w=0.5u l=1u
+XIp pdb pd vdd vdd sg13_lv_pmos w=1u l=1u
+
+* power-down switches
+* Off in operation, each leaks well under 0.1 % of its branch at ff, 85 C.
+* pgate's leakage is taken up by the helper loop, and none sits on iref_dac,
+* since the DAC turns off with pgate.
+XSg pgate pdb vdd vdd sg13_lv_pmos w=0.5u l=2u
+XSw pwide pdb vdd vdd sg13_lv_pmos w=0.5u l=4u
+XSn nbias pd vss vss sg13_lv_nmos w=0.5u l=4u
+XSk ik pd vss vss sg13_lv_nmos w=0.5u l=4u
+XSh hbias pd vss vss sg13_lv_nmos w=0.5u l=4u
+XSs start pd vss vss sg13_lv_nmos w=0.5u l=4u
 
 .ends bias

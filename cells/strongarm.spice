@@ -1,6 +1,6 @@
 * StrongARM comparator with static preamplifier
 
-.subckt strongarm vdd vss clk inp inn outp outn nbias
+.subckt strongarm vdd vss clk inp inn outp outn nbias pdb
 
 * preamplifier tail, one nbias unit
 XMpt ps nbias vss vss sg13_lv_nmos w=4u l=4u
@@ -26,8 +26,12 @@ XCam am vss cap_cmim w=10u l=10u
 XCap ap vss cap_cmim w=10u l=10u
 
 * clock buffer, small load on clk
-XMb1n clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u
+* The first stage is a NAND with pdb, so power-down holds clki low and the
+* latch in precharge.
+XMb1n clkb clk nclk vss sg13_lv_nmos w=0.6u l=0.13u
+XMb1s nclk pdb vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMb1p clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMb1q clkb pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMb2n clki clkb vss vss sg13_lv_nmos w=1u l=0.13u
 XMb2p clki clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
