@@ -8,8 +8,12 @@ Rref iref 0 1G
 Cref iref 0 {cref}
 
 * bias with its follower gate on a pin of its own, and the DAC core as the load of iref_dac
-Xbias vdd 0 iref follower_gate vcm iref_dac ik icentre nbias bias_open
+Xbias vdd 0 iref follower_gate vcm iref_dac ik icentre nbias pd pdb bias_open
 Xdac iref_dac ik out1 out2 0 dac_core
+
+* power-down off
+Vpower power_src 0 0
+Rpower power_src pd 1k
 
 * DAC outputs and the centring source at a copy of vcm, as the integrators hold them
 Ehold hold 0 vcm 0 1

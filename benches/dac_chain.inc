@@ -8,15 +8,17 @@
 * buffers steer DAC1 between iin and dump, and the dump buffer holds dump.
 * The current into iin is the DAC's charge.
 .subckt chain vdd clk x2 vcm iin vg2 q nbias
-Xbias vdd 0 iref vcm iref_dac ik vg2 nbias bias
+Xbias vdd 0 iref vcm iref_dac ik vg2 nbias pd pdb bias
 Xcore iref_dac ik out1 out2 0 dac_core
+Vpower power_src 0 0
+Rpower power_src pd 1k
 Xswitch vdd 0 q qb out1 out2 iin vg2 dump dac_switch
 Xdump vdd 0 nbias iin dump dump dump_buffer
 * comparator reference tap, as in the top level (20 kohm, 4 pF)
 Rtap vcm vcmc 20k
 Ctap vcmc 0 4p
-Xcmp vdd 0 clk x2 vcmc outp outn nbias strongarm
-Xlatch vdd 0 outn outp q qb srlatch
+Xcmp vdd 0 clk x2 vcmc outp outn nbias pdb strongarm
+Xlatch vdd 0 outn outp q qb pdb srlatch
 * 1 uA reference sink with a real source impedance
 * The sink is bounded below 0 V, as a real one is. With an ideal one the
 * operating point of the four chains together failed at the slow corner.

@@ -51,7 +51,11 @@ Rclk clk_src clk 50
 Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease + 10n} {vdd})
 Rrst rst_src rst_n 1k
 
-Xdut vdd 0 iin iref clk rst_n q dsm
+* power-down off
+Vpower power_src 0 0
+Rpower power_src pd 1k
+
+Xdut vdd 0 iin iref clk rst_n pd q dsm
 
 * flip-flop D input (sg13g2_dfrbp_1, 1.5 to 2.7 fF)
 Cload q 0 3f

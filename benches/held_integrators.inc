@@ -11,8 +11,10 @@ Bref iref 0 I = 1u*tanh(max(v(iref), 0)/50m)
 Rref iref 0 1G
 
 * bias and DAC, held toward iin (q = 1)
-Xbias vdd 0 iref vcm iref_dac ik vg2 nbias bias
+Xbias vdd 0 iref vcm iref_dac ik vg2 nbias pd pdb bias
 Xdac iref_dac ik out1 out2 0 dac_core
+Vpower power_src 0 0
+Rpower power_src pd 1k
 Vq q_src 0 {vdd}
 Rq q_src q 1k
 Vqb qb_src 0 0
@@ -34,13 +36,13 @@ Vinj2 inn2 vg2 DC 0 AC 0
 Xfilter iin x1 vg2 x2 0 loop_filter
 Vrst_n rst_n 0 {vdd}
 Xreset vdd 0 rst_n iin x1 vg2 x2 int_reset
-Xclamp vdd iin x1 input_clamp
+Xclamp vdd iin x1 pdb input_clamp
 
 * comparator as the load of x2, clock held low
 XRtap vcm vcmc 0 rsil w=0.5u l=1484u
 XCtap vcmc 0 cap_cmim w=52u l=52u
 Vclk clk 0 0
-Xcmp vdd 0 clk x2 vcmc outp outn nbias strongarm
+Xcmp vdd 0 clk x2 vcmc outp outn nbias pdb strongarm
 XCvcm vcm 0 cap_cmim w=52u l=52u
 
 * photocurrent at full scale, the DC that DAC1 sinks while held on; noiseless

@@ -15,8 +15,11 @@ Iref iref 0 1u
 Rref iref 0 1G
 
 * vcm from the bias cell, DAC drains on the supply
-Xbias vdd 0 iref vcm iref_dac ik icentre nbias bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb bias
 Xdac iref_dac ik vdd vdd 0 dac_core
+* power-down off
+Vpower power_src 0 0
+Rpower power_src pd 1k
 
 * iin held at vcm, both outputs swept about it
 Ehold iin_src 0 vcm 0 1
@@ -28,7 +31,7 @@ Bx2 x2 0 V = v(vcm) + 1.5*v(swing)
 
 * reset off, clamp across C1
 Xreset vdd 0 vdd iin x1 vg2 x2 int_reset
-Xclamp vdd iin x1 input_clamp
+Xclamp vdd iin x1 pdb input_clamp
 
 .control
 dc Vswing -0.2 0.2 0.01

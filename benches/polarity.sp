@@ -38,8 +38,12 @@ Rx2 x2_source inp 10k
 Cx2 inp 0 1p
 
 * comparator and latch
-Xcomparator vdd 0 clk inp inn outp outn nbias strongarm
-Xlatch vdd 0 outn outp q qb srlatch
+* power-down off
+Vpower power_src 0 {vdd}
+Rpower power_src pdb 1k
+
+Xcomparator vdd 0 clk inp inn outp outn nbias pdb strongarm
+Xlatch vdd 0 outn outp q qb pdb srlatch
 
 * next-stage loads
 Cq q 0 25f

@@ -40,7 +40,11 @@ Xclk clk_src clock_source delay={tclock} high={vdd} period={period}
 Rclk clk_src clk 50
 Rrst 0 rst_n 1k
 
-Xdut vdd 0 iin iref clk rst_n q dsm
+* power-down off
+Vpower power_src 0 0
+Rpower power_src pd 1k
+
+Xdut vdd 0 iin iref clk rst_n pd q dsm
 Cload q 0 3f
 
 .options method=trap reltol=1e-4 rshunt=1e12

@@ -7,8 +7,10 @@ Vdd vdd 0 {vdd}
 Iref iref 0 1u
 Rref iref 0 1g
 
-Xbias vdd 0 iref vcm iref_dac ik icentre nbias bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb bias
 Xcore iref_dac ik out1 out2 0 dac_core
+Vpower power_src 0 0
+Rpower power_src pd 1k
 Ecopy vcmcopy 0 vcm 0 1
 Vout1 vcmcopy out1 0
 Vout2 vcmcopy out2 0
@@ -19,7 +21,7 @@ Vin inp vcmcopy DC 0 AC 1
 XRtap vcm vcmc 0 rsil w=0.5u l=1484u
 XCtap vcmc 0 cap_cmim w=52u l=52u
 Vclk clk 0 0
-Xcmp vdd 0 clk inp vcmc outp outn nbias strongarm
+Xcmp vdd 0 clk inp vcmc outp outn nbias pdb strongarm
 
 .control
 op

@@ -9,16 +9,18 @@ Comparator threshold and hysteresis from slow ramps of x2, for the model
 * The comparator path as in the modulator: bias, the vcm tap, StrongARM and
 * latch, with the top level's wire loads and the switch buffers' load on q.
 .subckt chain vdd clk x2 vcm q
-Xbias vdd 0 iref vcm iref_dac ik icentre nbias bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb bias
 Xcore iref_dac ik out1 out2 0 dac_core
+Vpower power_src 0 0
+Rpower power_src pd 1k
 Ecopy vcmcopy 0 vcm 0 1
 Vout1 vcmcopy out1 0
 Vout2 vcmcopy out2 0
 Vcentre vcmcopy icentre 0
 XRtap vcm vcmc 0 rsil w=0.5u l=1484u
 XCtap vcmc 0 cap_cmim w=52u l=52u
-Xcmp vdd 0 clk x2 vcmc outp outn nbias strongarm
-Xlatch vdd 0 outn outp q qb srlatch
+Xcmp vdd 0 clk x2 vcmc outp outn nbias pdb strongarm
+Xlatch vdd 0 outn outp q qb pdb srlatch
 Iref iref 0 1u
 Rref iref 0 1G
 Cw_q q 0 30f

@@ -13,8 +13,10 @@ Rq qsrc q 1k
 Vqb qbsrc 0 {(1-qset)*vdd}
 Rqb qbsrc qb 1k
 
-Xbias vdd 0 iref vcm iref_dac ik icentre nbias bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb bias
 Xcore iref_dac ik out1 out2 0 dac_core
+Vpower power_src 0 0
+Rpower power_src pd 1k
 Xswitch vdd 0 q qb out1 out2 iin vg2 dump dac_switch
 Xdump vdd 0 nbias iin dump dump dump_buffer
 
