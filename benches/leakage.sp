@@ -29,7 +29,7 @@ Vswing swing 0 0
 Bx1 x1 0 V = v(vcm) + v(swing)
 Bx2 x2 0 V = v(vcm) + 1.5*v(swing)
 
-* reset off, clamp across C1
+* reset off, overload clamp across C1, power-down clamp off
 Xreset vdd 0 vdd iin x1 vg2 x2 int_reset
 Xclamp vdd iin x1 pdb input_clamp
 

@@ -36,8 +36,8 @@ XC2 zero vss cap_cmim w=75u l=75u
 XCp iref vss cap_cmim w=26u l=26u
 
 * start-up, released once nbias is up
-* The pull-up's gate is on pd rather than vss, so the branch draws nothing in
-* power-down.
+* The pull-up's gate is on pd rather than vss, so the branch's 0.2 uA (ff, 85 C)
+* stops in power-down.
 XPsu start pd vdd vdd sg13_lv_pmos w=0.5u l=80u
 XNsu start nbias vss vss sg13_lv_nmos w=4u l=4u
 XNst pgate start vss vss sg13_lv_nmos w=1u l=1u
@@ -87,9 +87,9 @@ XIn pdb pd vss vss sg13_lv_nmos w=0.5u l=1u
 XIp pdb pd vdd vdd sg13_lv_pmos w=1u l=1u
 
 * power-down switches
-* Off in operation, each leaks well under 0.1 % of its branch at ff, 85 C.
-* pgate's leakage is taken up by the helper loop, and none sits on iref_dac,
-* since the DAC turns off with pgate.
+* Off in operation, the NMOS leak up to 2.4 nA at ff, 85 C (0.24 % of a 1 uA
+* branch) and the PMOS under 0.1 nA. pgate's leakage is taken up by the helper
+* loop, and none sits on iref_dac, since the DAC turns off with pgate.
 XSg pgate pdb vdd vdd sg13_lv_pmos w=0.5u l=2u
 XSw pwide pdb vdd vdd sg13_lv_pmos w=0.5u l=4u
 XSn nbias pd vss vss sg13_lv_nmos w=0.5u l=4u

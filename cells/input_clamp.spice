@@ -11,8 +11,9 @@ XMc x1 x1 iin vdd sg13_lv_pmos w=1u l=12u ng=1 $ W/L sets leakage against clamp 
 
 * power-down clamp, iin to vdd
 * With OTA1 off the photocurrent would lift iin until the photodiode conducts,
-* so this shorts the photodiode and its current circulates. About 20 kohm at
-* ss, -20 C, 1.08 V, and it leaks 0.3 nA into iin at ff, 85 C, 1.32 V.
+* so this shorts the photodiode and its current circulates. It holds iin 14 mV
+* above vdd at 2 uA (about 7 kohm at every corner) and leaks 0.32 nA into iin
+* at ff, 85 C, 1.32 V.
 XMpd iin pdb vdd vdd sg13_lv_pmos w=8u l=4u
 
 .ends input_clamp
