@@ -18,16 +18,20 @@ verapulse wake-up testbench
 .param vdd=1.2
 .param iin=1e-6
 .param period={1/512k}
-.param tramp=10u
-.param tclock=15u
-.param trelease=90u
-.param tsleep={trelease + 10*period}
+.param tclock=1u
+.param trelease=5u
+.param running=8
+.param tsleep={tclock + running*period}
 .param twake={tsleep + 50u}
 .param trestart={twake + 80u}
-.param tstop={trestart + 322*period}
+.param tresume={trestart - 2.4*period}
+.param tstop={trestart + 321*period}
 
-* supply, 10 us ramp, ideal as in the density testbench
-Vsup vdd 0 PWL(0 0 {tramp} {vdd})
+* supply, on from the start
+* The bias is settled at the operating point, so the modulator runs after a
+* few clocks. A supply ramp as in the density testbench would add 85 us and
+* take the run past 3 minutes.
+Vsup vdd 0 {vdd}
 
 * photodiode, cathode at the supply, with its junction
 Iph vdd iin DC {iin}
@@ -36,16 +40,21 @@ Rpd vdd iin 100Meg
 Dpd iin vdd dphoto
 .model dphoto D(IS=1e-14 N=1)
 
-* 1 uA reference sink, ramped with the supply and off for as long as pd is high
-Iref iref 0 PWL(0 0 {tramp} 1u {tsleep} 1u {tsleep + 1u} 0 {twake} 0 {twake + 1u} 1u)
+* 1 uA reference sink, off for as long as pd is high
+Iref iref 0 PWL(0 1u {tsleep} 1u {tsleep + 1u} 0 {twake} 0 {twake + 1u} 1u)
 Rref iref 0 1G
 Cref iref 0 1p
 
-* clock running throughout
-Xclk clk_src clock_source delay={tclock} high={vdd} period={period}
+* clock stopped from power-down until two clocks before rst_n rises
+* With the clock running throughout, the run took 3 min 7 s on one idle core
+* and the bias settled 0.6 us later at slow. The powerdown testbench holds pd
+* with the clock running.
+Xclk1 clk_before clock_source delay={tclock} high={vdd} period={period} pulses={running}
+Xclk2 clk_after clock_source delay={tresume} high={vdd} period={period}
+Bclk clk_src 0 V = v(clk_before) + v(clk_after)
 Rclk clk_src clk 50
 
-* reset released after power-up, asserted with pd, released 80 us after pd falls
+* reset released after a few clocks, asserted with pd, released 80 us after pd falls
 Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease + 10n} {vdd} {tsleep} {vdd} {tsleep + 10n} 0
 + {trestart} 0 {trestart + 10n} {vdd})
 Rrst rst_src rst_n 1k
