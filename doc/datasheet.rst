@@ -10,9 +10,10 @@ ones in the bitstream is Iin / 2 uA. The DAC is a wide-swing cascode mirror
 with precise gain, whose cascodes take their gate from one diode-connected
 generator, so both mirror drains sit at equal voltages. It is drawn as a
 common-centroid array. Clocked at 512 kHz, the modulator digitises 10 Hz to
-1 kHz with 82.1 dB SNDR at the worst corner, the lowest of eight noise
+1 kHz with 82.2 dB SNDR at the worst corner, the lowest of eight noise
 seeds (83.0 to 83.3 dB in power mean over the corners). The digital block dsm_ctrl
-retimes the bitstream and marks the samples that a decimator may use.
+retimes the bitstream and marks the samples that a decimator may use. A pin pd
+powers the channel down between measurements.
 
 Block diagram
 -------------
@@ -33,12 +34,15 @@ Block diagram
      bias: 1 uA from iref, 1:2 PMOS mirror with a gate-helper loop, vcm, nbias
      dump_buffer: two-stage amplifier that holds dump at iin's level, so DAC1 steps between equal voltages
      int_reset: transmission gates short C1 and C2 while rst_n is low, clock running or not
-     input_clamp: PMOS diode from iin to x1, holds iin inside the supply in an overload
+     input_clamp: PMOS diode from iin to x1, holds iin inside the supply in an overload;
+                  PMOS from iin to vdd that shorts the photodiode in power-down
+     pd: bias currents off, comparator held in precharge, latch cleared (q = 0)
 
                               +-----------+
      q ---------------------->|           |---> bs     (q taken on the falling clock edge)
      clk -------------------->| dsm_ctrl  |---> valid  (high from the 21st rising edge after rst_n)
      rst_n ------------------>|           |
+     pd --------------------->|           |   (clock gated, outputs and counter cleared)
                               +-----------+
 
 Pins
@@ -66,6 +70,9 @@ Pins
    * - rst_n
      - input
      - low shorts both integrators and resets dsm_ctrl
+   * - pd
+     - input
+     - high powers the modulator and dsm_ctrl down (vdd levels)
    * - q
      - output
      - raw bitstream from the latch; 1 means DAC1 sank from iin in that clock
@@ -129,6 +136,13 @@ after reset) are never marked. A consumer takes bs and valid on the rising
 edge, half a clock after they change. The density rows count exactly the bits
 that valid marks, 300 of them from that edge on.
 
+pd may change at any phase of the clock. While it is high, bs and valid are 0
+and dsm_ctrl's counter is cleared, so valid rises again with the 21st rising
+edge after the later of pd falling and rst_n rising. The bias needs the same
+settling after pd falls as at power-up, so rst_n must be low whenever pd is
+high and for at least 80 us after pd falls. The chip's 1 uA reference is off
+while pd is high.
+
 .. list-table::
    :header-rows: 1
    :widths: 60 40
@@ -141,12 +155,14 @@ that valid marks, 300 of them from that edge on.
      - decision of the 21st rising edge after rst_n rises
    * - bs and valid change
      - on the falling clock edge, to be taken on the rising edge
+   * - rst_n low while pd is high, and after pd falls
+     - always, and for at least 80 us
 
 Results
 -------
 
 Every figure below comes from one CI run: ``.ci/run`` on a clean clone of
-commit 4154000 with an empty HOME, which ran ``signoff run`` on
+commit 6f5ff37 with an empty HOME, which ran ``signoff run`` on
 signoff/verapulse.toml and signoff/dac_core.toml. Each row takes its worst
 case over the corners tt, slow (ss, -20 C, 1.08 V, passives wcs) and fast (ff,
 85 C, 1.32 V, passives bcs). The source says what was simulated. Schematic
@@ -181,12 +197,12 @@ ended SIGNOFF PASS.
    * - density_mismatch: 3 mismatch draws per corner and input
      - <= 2 %FS
      - 0.67 %FS
-     - fast, 1.8 uA, draw 1
+     - fast, 1.0 and 1.8 uA
      - schematic
      - density
    * - dac_flatness: DAC current over vcm +-150 mV, 1.08 V
      - <= 0.3 %
-     - 0.135 %
+     - 0.136 %
      - fast
      - extracted DAC core
      - dac
@@ -224,20 +240,20 @@ ended SIGNOFF PASS.
    * - sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest
        of eight noise seeds
      - >= 76 dB
-     - 82.1 dB (power mean 83.0 dB)
+     - 82.2 dB (power mean 83.0 dB)
      - fast
      - model
      - model
    * - sndr_stretch
      - >= 82 dB
-     - 82.1 dB
+     - 82.2 dB
      - fast
      - model
      - model
    * - sndr_harmonic (own row): worst harmonic of the tone over the eight
        seeds, below the tone
      - >= 87 dB
-     - 90.2 dB
+     - 89.8 dB
      - fast
      - model
      - model
@@ -259,6 +275,13 @@ ended SIGNOFF PASS.
      - no corner
      - RTL (Icarus)
      - logic
+   * - logic_pd_clock (own row): gated clock edges in dsm_ctrl while pd is
+       high
+     - 0
+     - 0
+     - no corner
+     - RTL (Icarus)
+     - logic
    * - flow_violations: routing, DRC and antenna
      - 0
      - 0
@@ -267,13 +290,13 @@ ended SIGNOFF PASS.
      - flow
    * - flow_setup_slack, 5 % derate
      - >= 0 ns
-     - 9.20 ns
+     - 8.68 ns
      - slow
      - routed dsm_ctrl
      - flow
    * - flow_hold_slack, 5 % derate
      - >= 0 ns
-     - 0.129 ns
+     - 0.140 ns
      - fast
      - routed dsm_ctrl
      - flow
@@ -298,7 +321,7 @@ ended SIGNOFF PASS.
      - dump_loop
    * - polarity_above, polarity_below (own rows): q at x2 = vcm +- 5 mV
      - >= 0.9 vdd, <= 0.1 vdd
-     - 1.00 vdd, 9.4e-6 vdd
+     - 1.00 vdd, 1.4e-5 vdd
      - fast
      - schematic
      - polarity
@@ -316,8 +339,8 @@ ended SIGNOFF PASS.
      - dac
    * - dac_run_charge (own row): DAC1 charge of each run of ones
      - <= 1 fC
-     - 0.25 fC
-     - tt
+     - 0.38 fC
+     - fast
      - schematic
      - dac_charge
    * - dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input
@@ -329,15 +352,15 @@ ended SIGNOFF PASS.
    * - dac_run_charge_held (own row): the same with iin held by OTA1 in
        place
      - <= 0.3 fC
-     - 0.097 fC
+     - 0.099 fC
      - fast
      - schematic
      - dac_charge_held
    * - dac_run_charge_mismatch (own row): the same with 3 mismatch draws,
        20 mV small input
      - <= 0.5 fC
-     - 0.22 fC
-     - slow, draw 2
+     - 0.27 fC
+     - slow, draw 3
      - schematic
      - dac_charge_held
    * - DAC core DRC and LVS (signoff/dac_core.toml)
@@ -365,10 +388,10 @@ ended SIGNOFF PASS.
      - slow
      - schematic
      - reset
-   * - iin_leakage (own row): current of the reset switches and the input
-       clamp into iin in operation
+   * - iin_leakage (own row): current of the reset switches and both input
+       clamps into iin in operation
      - <= 1000 pA
-     - 88 pA
+     - 409 pA
      - fast
      - schematic
      - leakage
@@ -381,22 +404,61 @@ ended SIGNOFF PASS.
    * - overload_density (own row): 300 clocks from 50 after the overload,
        1 uA
      - <= 2 %FS
+     - 0 %FS
+     - every corner
+     - schematic
+     - overload
+   * - pd_current (own row): analog supply current with pd high, clock
+       running, 2 uA of photocurrent
+     - <= 1 uA
+     - 0.67 uA
+     - fast
+     - schematic
+     - powerdown
+   * - pd_current_typical (own row): the same at tt
+     - <= 0.1 uA
+     - 0.030 uA
+     - tt
+     - schematic
+     - powerdown
+   * - pd_iin (own row): highest of iin and x1 above vdd with pd high
+     - <= 0.1 V
+     - 0.014 V
+     - slow
+     - schematic
+     - powerdown
+   * - pd_q (own row): q with pd high
+     - <= 0.1 vdd
+     - 1.4e-5 vdd
+     - fast
+     - schematic
+     - powerdown
+   * - wake_settle (own row): bias settled after pd falls
+     - <= 80 us
+     - 67.9 us
+     - slow
+     - schematic
+     - wake
+   * - wake_density (own row): 300 clocks from 20 after the reset that
+       follows 50 us of power-down, 1 uA
+     - <= 2 %FS
      - 0.33 %FS
      - fast
      - schematic
-     - overload
+     - wake
 
 Every row is met at every corner, the stretch rows too. The model testbench
 runs the tone with the noise seeds 1 to 8 at every corner. The lowest SNDR is
-82.3, 82.5 and 82.1 dB at tt, slow and fast, and the power mean (the SNDR of
-the mean noise and distortion power) 83.2, 83.3 and 83.0 dB, set by the
+82.6, 82.5 and 82.2 dB at tt, slow and fast, and the power mean (the SNDR of
+the mean noise and distortion power) 83.3, 83.3 and 83.0 dB, set by the
 circuit noise (40 pA fitted in band) and the photodiode's shot noise (17.8 pA
 at 1 uA). Seed 1 alone gives 84.0 to 84.2 dB, which earlier releases quoted.
-The worst harmonic over the eight runs is 90.2 dB below the tone (fast).
+The worst harmonic over the eight runs is 89.8 dB below the tone (fast).
 dump is held at iin's level by the dump buffer, so with iin held by OTA1 in
 place the two edges of DAC1 cancel to 0.1 fC or less for each run of ones,
-and to 0.22 fC in three mismatch draws, with equal DAC1 switches. At the
-crossings of the ranges (make crossings at commit 487b36f,
+and to 0.27 fC in three mismatch draws, with equal DAC1 switches. At the
+crossings of the ranges (make crossings at commit 487b36f, before power-down
+was added,
 doc/crossings.rst) the lowest SNDR is 82.2 to 82.6 dB, the power mean 82.9
 to 83.3 dB, the worst harmonic 88.9 dB or more below the tone, and a run of
 ones adds 0.11 fC at most.
@@ -410,11 +472,13 @@ integrator clips for part of the run, and the error over 300 clocks stays
 within 0.33 %FS at tt and slow and 0.67 %FS at fast. The full 0 to 2 uA meets
 the density rows, but its ends are taken with an integrator at its limit.
 
-Four planted faults are caught in the same run: the Vk generator's current
+Five planted faults are caught in the same run: the Vk generator's current
 source drawn with L = 300 um (dac_flatness fails at every corner), DAC2's
 q = 0 switch drawn onto dump (sndr fails, the model carries a DAC2 of zero),
-the out1 strap of the drawn DAC core left without its via (LVS fails), and
-valid raised one clock early in dsm_ctrl (logic_bench fails).
+the out1 strap of the drawn DAC core left without its via (LVS fails), valid
+raised one clock early in dsm_ctrl (logic_bench fails), and the pgate
+pull-down left without its power-down switch (pd_current fails at 2.8 to
+3.3 uA).
 
 Model parameters
 ----------------
@@ -457,7 +521,7 @@ schematic.
    * - centring current into vg2, either state (uA)
      - 0.5512
      - 0.5066
-     - 0.5967
+     - 0.5955
    * - R12 (kohm)
      - 156.0
      - 152.0
@@ -469,7 +533,7 @@ schematic.
    * - first integrator leak G1 (pS)
      - 67
      - 24
-     - 446
+     - 448
    * - C2 in place, from x1 through R12 to x2 (pF)
      - 40.58
      - 44.59
@@ -499,21 +563,21 @@ schematic.
      - -0.65 to +0.30
      - -0.56 to +0.58
    * - comparator offset (uV)
+     - -0.04
      - -0.02
-     - -0.02
-     - -0.03
+     - -0.06
    * - comparator input-referred noise (uV rms)
      - 143
      - 126
      - 164
    * - DAC1 extra charge at a rising edge of q, 3 mV and 150 mV input (fC)
-     - -8.40, -8.06
-     - -7.60, -6.76
-     - -11.97, -11.73
+     - -8.20, -7.86
+     - -7.47, -6.63
+     - -11.73, -11.49
    * - DAC1 extra charge at a falling edge of q, 3 mV and 150 mV input (fC)
-     - +8.32, +7.97
-     - +7.53, +6.70
-     - +11.88, +11.63
+     - +8.12, +7.79
+     - +7.40, +6.57
+     - +11.63, +11.40
    * - circuit noise, white part (A^2/Hz)
      - 1.09e-24
      - 1.01e-24
@@ -618,12 +682,12 @@ spacing, guard rings or wiring, so a drawn block will be larger.
      - 12,320
      - device sizes
    * - MOS outside the DAC core, with the compensation of the OTAs and the
-       dump buffer (bias cell 8,650, the two OTAs 4,850, dump buffer 3,530,
-       the rest 80)
-     - 17,110
+       dump buffer (bias cell 8,660 with its power-down switches, the two
+       OTAs 4,850, dump buffer 3,530, the rest 110 with the power-down clamp)
+     - 17,160
      - device sizes
    * - total
-     - 132,860 (0.133 mm2)
+     - 132,910 (0.133 mm2)
      - estimate
 
 The plan's 0.09 mm2 left out the decoupling capacitors and the bias cell's
@@ -639,9 +703,9 @@ folder that its caption names.
 
    Output spectrum of the model at fast, the worst corner for SNDR, for seed
    4, the lowest of the eight (model, run folder
-   build/signoff/verapulse/spec/model/fast of the CI run of commit 4154000). A
+   build/signoff/verapulse/spec/model/fast of the CI run of commit 6f5ff37). A
    0.9 uA peak tone at 101.5625 Hz on 1 uA, 65536 clocks after 1024 settling
-   clocks, 4-term Blackman-Harris window. The shaded band gives 82.1 dB of
+   clocks, 4-term Blackman-Harris window. The shaded band gives 82.2 dB of
    SNDR.
 
 .. figure:: dac_current.png
@@ -649,15 +713,14 @@ folder that its caption names.
    DAC1 current against the virtual-ground voltage at vdd = 1.08 V, as the
    change from its value at vcm (extracted DAC core, schematic bias and
    switches; run folders build/signoff/verapulse/spec/dac/CORNER_vdd_1.08 of
-   the CI run of commit 7a3db58, whose dac testbench and circuits are those
-   of commit 4154000). The dashed lines mark +-150 mV.
+   the CI run of commit 6f5ff37). The dashed lines mark +-150 mV.
 
 .. figure:: input_noise.png
 
    Input-referred circuit noise density from .noise, with the fitted white
    plus 1/f line dashed (schematic, extracted DAC core; run folders
    build/signoff/verapulse/spec/model/CORNER/blocks/input_noise of the CI run
-   of commit 4154000). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
+   of commit 6f5ff37). The white level is 1.01 to 1.09 pA/sqrt(Hz) and the
    1/f corner 92 to 117 Hz.
 
 .. figure:: density_error.png
@@ -665,7 +728,7 @@ folder that its caption names.
    Bit-density error of the model against a DC input over 0 to 2 uA in 101
    steps, at tt, slow and fast (model; ``make linearity``, run folders
    build/linearity/CORNER/spec/linearity/CORNER, made at commit 7a3db58,
-   whose circuits are those of the CI run above). Dots are the
+   before power-down was added). Dots are the
    specification's window of 300 clocks after 20, lines a window of 16384
    clocks after 1024. doc/linearity.rst holds the tables and the SNDR against
    tone amplitude.

@@ -7,8 +7,11 @@ be shown with numbers. The table gives the failing case, its severity, the fix,
 and the testbench or run that now covers it. A second review of the plan added
 case S1, and a review of the first cut (its cells, testbenches and sign-off run)
 added cases V1 to V4. A review of the release (its cells, testbenches, model
-and layout script, with short runs at one corner) added cases W1 to W6 and
-X2.
+and layout script, with short runs at one corner) added cases W1 to W6, and
+a review of the extensions (power-down, the ALC DAC, more blocks drawn and the
+decimator, by reading and hand calculation) added cases X1 to X10. X2 and the
+power-down cases X3, X4, X6 and X10 are built; X5 is built for dsm_ctrl, and
+the others wait for the blocks they concern.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +284,53 @@ X2.
        crossings (make crossings at commit 487b36f): 0.11 fC held, 65.3
        degrees, SNDR 82.2 dB lowest and the worst harmonic 88.9 dB below the
        tone.
+   * - X3
+     - In power-down with the reference still sinking, iref falls and the
+       pgate pull-down XPsl conducts 10 to 50 uA against the pgate pull-up.
+     - serious
+     - The chip's reference is off in power-down, and an NMOS driven by pdb
+       at XPsl's vss end opens its path (a PMOS driven by pdb, as first
+       planned, would be on in power-down). The start-up pull-up takes its
+       gate from pd.
+     - powerdown testbench, rows pd_current (1 uA or less, every corner) and
+       pd_current_typical (0.1 uA or less, tt): 0.67 uA at fast and
+       0.030 uA at tt in the CI run of commit 6f5ff37 (schematic); the
+       planted fault pd_pull_fight (pd_current 2.8 to 3.3 uA).
+   * - X4
+     - An iin clamp to vss in power-down puts the supply across the
+       photodiode, so the photocurrent becomes a supply current, and an off
+       NMOS clamp leaks 9 nA into iin at ff, 85 C in operation.
+     - serious
+     - A PMOS 8/4 um from iin to vdd, driven by pdb (cell input_clamp),
+       shorts the photodiode in power-down; it leaks 0.3 nA into iin at
+       fast in operation. The powerdown testbench hangs the photodiode on
+       the circuit's side of the supply ammeter.
+     - rows pd_current, pd_iin (iin and x1 at most 0.014 V above vdd with
+       2 uA) and iin_leakage (409 pA at fast, both clamps and the reset
+       switches), every corner, in the CI run of commit 6f5ff37
+       (schematic).
+   * - X5
+     - A decimator's flip-flops at 512 kHz break the power budget, and with
+       the clock running they draw 3.6 to 6.6 uA in power-down.
+     - serious
+     - dsm_ctrl stops its own clock with the kit's clock-gating cell
+       (sg13g2_lgcp_1) while pd is high and clears its flip-flops. The
+       decimator is not built yet.
+     - row logic_pd_clock (no gated clock edge while pd is high, both logic
+       testbenches), 0 in the CI run of commit 6f5ff37.
+   * - X6
+     - With the comparator's clock buffer held low the latch keeps its last
+       decision, so q is 1 half the time in power-down.
+     - minor
+     - The latch's reset gate takes pdb as a third input, with a matching
+       third device in the set gate so that q and qb keep equal loads.
+     - row pd_q (q at most 0.1 vdd with pd high, from a latch that held a
+       one): 1.4e-5 vdd at fast in the CI run of commit 6f5ff37.
+   * - X10
+     - An NMOS power-down switch on iref_dac leaks up to 9 nA of the 2 uA
+       at ff, 85 C.
+     - minor
+     - No switch on iref_dac; pgate pulled to vdd turns the DAC off.
+     - the density rows and dac_flatness at every corner: 0.67 %FS at worst,
+       as before, and 0.136 % at fast (0.135 % before) in the CI run of
+       commit 6f5ff37.

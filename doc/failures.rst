@@ -612,3 +612,50 @@ servo 1 carries only the remainder, starting at 0. The noise, stability and
 model testbenches now solve at the three corners and all seven crossings with
 the servo's gain of 1000 kept; at the three corners noise moved by under 0.01 %
 and the phase margins by under 0.05 degree (against the CI run of fe54ab5).
+
+Series switch of the pgate pull-down in power-down
+--------------------------------------------------
+
+In power-down the reference is off and iref floats near vss (0.7 V at slow
+through the testbench's 1 Gohm), with pgate pulled to vdd, so the pull-down XPsl
+is fully on against the pull-up. Without a switch in its path the powerdown
+testbench read 3.33, 2.89 and 2.77 uA of supply current at tt, slow and fast
+(row pd_current, at most 1 uA). The plan put a PMOS driven by pdb in series
+with XPsl, but that device is on in power-down and cannot break the path. An
+NMOS at XPsl's vss end, driven by pdb, opens it. Leaving it out is the planted
+fault pd_pull_fight.
+
+Latch power-down input and DAC1's run charge
+--------------------------------------------
+
+DAC1's edge charges depend on the loads of q and qb, which drive the switch
+buffers. A third input (pdb) on the reset NAND alone took dac_run_charge at
+fast from 0.22 to 0.52 fC, and moved dac_run_charge_held to 0.033, 0.115 and
+0.050 fC at tt, slow and fast (0.092, 0.071 and 0.097 before). A 2 um PMOS
+pull-up on qb instead gave 0.41 fC, and a 0.5 um NMOS pull-down on q gave
+0.37 fC but lost its fight at slow, where q stayed at 0.57 vdd. A matching
+third device in the set gate, its gate at vdd, gives q and qb equal drive and
+loads again: dac_run_charge_held returned to its earlier figures and
+dac_run_charge at fast is 0.38 fC (limit 1 fC).
+
+Wake testbench run time
+-----------------------
+
+The first wake testbench repeated the density testbench's supply ramp and
+kept the clock running through power-down. A run took 3 min 12 s on a
+near-idle core, over the 3 minutes that a whole-circuit run may take.
+Starting from the operating point brought it to 3 min 7 s. The clock now
+stops from pd rising until two clocks before rst_n is released, after five
+running clocks, which brings the run under 3 minutes; the settling time at
+slow moves by 0.6 us. The powerdown testbench keeps the clock running with pd
+high.
+
+Power-down check that missed the falling-edge flip-flops
+--------------------------------------------------------
+
+In the first power-down logic testbenches, a copy of dsm_ctrl whose bs and
+valid flip-flops ran from the ungated clock gave no failure, no unknown output
+and no gated edge. The edge probe watches the gated clock only, and during pd
+those flip-flops are held in reset. Both testbenches now end a power-down in
+a high phase of clk with q = 1 and rst_n high, where an edge that got past the
+gate would load bs, and that copy fails with 3 failures and 1 unknown output.
