@@ -231,9 +231,12 @@ testbenches, which are now in its list.
 power-down switches added 14 transistors to the circuit and made each
 whole-circuit run 15 to 17 % slower (2 min 28 s at commit 487b36f). The CI
 run above took 31 min 21 s on the 8 cores of this machine and used 205
-minutes of processor time; for its first 8 minutes two other simulations
-shared the cores. That is over the 30 minutes that CI may take. The spec
-check took 27.5 min of it and the planted faults 3.3 min. The density
+minutes of processor time, with two other simulations sharing the cores for
+its first 8 minutes; the CI run of commit 5499a71 (the same circuits and
+testbenches, with this documentation), on an otherwise idle machine, took
+31 min 37 s and 210 minutes of processor time. Both are over the 30 minutes
+that CI may take. The spec check took 27.5 min of the first and the planted
+faults 3.3 min. The density
 testbench's 36 runs (three inputs and the mismatch draws at three corners,
 about 3 minutes each) make up more than half of the spec check's simulation
 time. In that run the model testbench took 2.8 to 3.8 minutes a corner (its
