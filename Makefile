@@ -38,7 +38,7 @@ layout:
 # ranges, outside CI. Every testbench runs at every crossing in a signoff sim
 # of its own, because signoff leaves a row out of values.csv when any of its
 # runs fails. The density runs are queued first because they are the long ones.
-CROSSING_BENCHES := powerup bias_loop dump_loop dac noise stability polarity dac_charge dac_charge_held reset leakage model density overload powerdown wake
+CROSSING_BENCHES := powerup bias_loop dump_loop dac noise stability polarity dac_charge dac_charge_held reset leakage model density overload powerdown wake alc alc_noise
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high tt_rc_bcs tt_rc_wcs slow_rc_bcs fast_rc_wcs
 CROSSING_JOBS ?= 3
 

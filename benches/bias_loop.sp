@@ -8,7 +8,7 @@ Rref iref 0 1G
 Cref iref 0 {cref}
 
 * bias with its follower gate on a pin of its own, and the DAC core as the load of iref_dac
-Xbias vdd 0 iref follower_gate vcm iref_dac ik icentre nbias pd pdb bias_open
+Xbias vdd 0 iref follower_gate vcm iref_dac ik icentre nbias pd pdb iref_alc bias_open
 Xdac iref_dac ik out1 out2 0 dac_core
 
 * power-down off

@@ -8,7 +8,7 @@
 * buffers steer DAC1 between iin and dump, and the dump buffer holds dump.
 * The current into iin is the DAC's charge.
 .subckt chain vdd clk x2 vcm iin vg2 q nbias
-Xbias vdd 0 iref vcm iref_dac ik vg2 nbias pd pdb bias
+Xbias vdd 0 iref vcm iref_dac ik vg2 nbias pd pdb iref_alc bias
 Xcore iref_dac ik out1 out2 0 dac_core
 Vpower power_src 0 0
 Rpower power_src pd 1k

@@ -55,7 +55,7 @@ Rrst rst_src rst_n 1k
 Vpower power_src 0 0
 Rpower power_src pd 1k
 
-Xdut vdd 0 iin iref clk rst_n pd q dsm
+Xdut vdd 0 iin iref clk rst_n pd q iref_alc ik dsm
 
 * flip-flop D input (sg13g2_dfrbp_1, 1.5 to 2.7 fF)
 Cload q 0 3f

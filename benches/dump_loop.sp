@@ -25,7 +25,7 @@ Rqb qbsrc qb 1k
 * power-down off
 Vpower power_src 0 0
 Rpower power_src pd 1k
-Xbias vdd 0 iref vcm iref_dac ik vg2 nbias pd pdb bias
+Xbias vdd 0 iref vcm iref_dac ik vg2 nbias pd pdb iref_alc bias
 Xcore iref_dac ik out1 out2 0 dac_core
 Xswitch vdd 0 q qb out1 out2 iin vg2 dump dac_switch
 

@@ -11,7 +11,7 @@ Bref iref 0 I = 1u*tanh(max(v(iref), 0)/50m)
 Rref iref 0 1G
 
 * bias and DAC, held toward iin (q = 1)
-Xbias vdd 0 iref vcm iref_dac ik vg2 nbias pd pdb bias
+Xbias vdd 0 iref vcm iref_dac ik vg2 nbias pd pdb iref_alc bias
 Xdac iref_dac ik out1 out2 0 dac_core
 Vpower power_src 0 0
 Rpower power_src pd 1k
@@ -37,6 +37,20 @@ Xfilter iin x1 vg2 x2 0 loop_filter
 Vrst_n rst_n 0 {vdd}
 Xreset vdd 0 rst_n iin x1 vg2 x2 int_reset
 Xclamp vdd iin x1 pdb input_clamp
+
+* ALC DAC on iin, code 0 from 1 kohm sources; alc_noise sets code 31
+Valc alc_src 0 0
+Ralc4 alc_src alc4 1k
+Ralc3 alc_src alc3 1k
+Ralc2 alc_src alc2 1k
+Ralc1 alc_src alc1 1k
+Ralc0 alc_src alc0 1k
+Xalc vdd 0 iref_alc ik iin alc4 alc3 alc2 alc1 alc0 alc_dac
+* the ambient photocurrent that the ALC cancels, in uA on alc_ambient, noiseless
+* It falls off as iin nears vdd, as a photodiode's current does. As an ideal
+* 7.75 uA source it let the solver settle at ss, -20 C with iin above the supply.
+Vambient alc_ambient 0 0
+Bambient vdd iin I = 1u * v(alc_ambient) * tanh(max(v(vdd) - v(iin), 0) / 50m)
 
 * comparator as the load of x2, clock held low
 XRtap vcm vcmc 0 rsil w=0.5u l=1484u

@@ -3,6 +3,7 @@ Off leakage into iin of the cells that touch it
 .include ../cells/dac_core.spice
 .include ../cells/int_reset.spice
 .include ../cells/input_clamp.spice
+.include ../cells/alc_dac.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -15,7 +16,7 @@ Iref iref 0 1u
 Rref iref 0 1G
 
 * vcm from the bias cell, DAC drains on the supply
-Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb iref_alc bias
 Xdac iref_dac ik vdd vdd 0 dac_core
 * power-down off
 Vpower power_src 0 0
@@ -32,6 +33,15 @@ Bx2 x2 0 V = v(vcm) + 1.5*v(swing)
 * reset off, overload clamp across C1, power-down clamp off
 Xreset vdd 0 vdd iin x1 vg2 x2 int_reset
 Xclamp vdd iin x1 pdb input_clamp
+
+* ALC DAC at code 0, from 1 kohm sources
+Valc alc_src 0 0
+Ralc4 alc_src alc4 1k
+Ralc3 alc_src alc3 1k
+Ralc2 alc_src alc2 1k
+Ralc1 alc_src alc1 1k
+Ralc0 alc_src alc0 1k
+Xalc vdd 0 iref_alc ik iin alc4 alc3 alc2 alc1 alc0 alc_dac
 
 .control
 dc Vswing -0.2 0.2 0.01

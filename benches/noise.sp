@@ -8,6 +8,7 @@ verapulse input-referred noise testbench
 .include ../cells/int_reset.spice
 .include ../cells/input_clamp.spice
 .include ../cells/loop_filter.spice
+.include ../cells/alc_dac.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -54,7 +54,7 @@ Rrst rst_src rst_n 1k
 Vpower power_src 0 0
 Rpower power_src pd 1k
 
-Xdut vdd 0 iin iref clk rst_n pd q dsm
+Xdut vdd 0 iin iref clk rst_n pd q iref_alc ik dsm
 
 * flip-flop D input, as in the density testbench
 Cload q 0 3f

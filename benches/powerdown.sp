@@ -10,12 +10,14 @@ verapulse power-down testbench
 .include ../cells/int_reset.spice
 .include ../cells/input_clamp.spice
 .include ../cells/loop_filter.spice
+.include ../cells/alc_dac.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include clock.inc
 
 .param vdd=1.2
+.param alc_code=31
 .param period={1/512k}
 .param tclock=1u
 .param tstart={tclock + 10*period}
@@ -45,7 +47,22 @@ Rrst 0 rst_n 1k
 Xclk clk_src clock_source delay={tclock} high={vdd} period={period}
 Rclk clk_src clk 50
 
-Xdut vdd 0 iin iref clk rst_n pd q dsm
+Xdut vdd 0 iin iref clk rst_n pd q iref_alc ik dsm
+
+* ALC DAC on iin, its code from 1 kohm sources off the ammeter, as the logic's
+* supply is. At code 31 any current that it still sank in power-down would flow
+* from vdd through the clamp to vss and count; at code 0 its off units leak.
+Valc4 alc4_src 0 {vdd * floor(alc_code / 16)}
+Valc3 alc3_src 0 {vdd * (floor(alc_code / 8) - 2 * floor(alc_code / 16))}
+Valc2 alc2_src 0 {vdd * (floor(alc_code / 4) - 2 * floor(alc_code / 8))}
+Valc1 alc1_src 0 {vdd * (floor(alc_code / 2) - 2 * floor(alc_code / 4))}
+Valc0 alc0_src 0 {vdd * (alc_code - 2 * floor(alc_code / 2))}
+Ralc4 alc4_src alc4 1k
+Ralc3 alc3_src alc3 1k
+Ralc2 alc2_src alc2 1k
+Ralc1 alc1_src alc1 1k
+Ralc0 alc0_src alc0 1k
+Xalc vdd 0 iref_alc ik iin alc4 alc3 alc2 alc1 alc0 alc_dac
 Cload q 0 3f
 
 * the latch starts holding a one, which power-down must clear

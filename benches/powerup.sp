@@ -44,18 +44,18 @@ Rrst 0 rst_n 1k
 Vpower power_src 0 0
 Rpower power_src pd 1k
 
-Xdut vdd 0 iin iref clk rst_n pd q dsm
+Xdut vdd 0 iin iref clk rst_n pd q iref_alc ik dsm
 Cload q 0 3f
 
 .options method=trap reltol=1e-4 rshunt=1e12
-.save v(vdd) v(iref) v(xdut.iref_dac) v(xdut.ik) v(xdut.nbias) v(xdut.vcm)
+.save v(vdd) v(iref) v(xdut.iref_dac) v(ik) v(xdut.nbias) v(xdut.vcm)
 .tran 100n 200u
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata bias.txt v(vdd) v(iref) v(xdut.iref_dac) v(xdut.ik) v(xdut.nbias) v(xdut.vcm)
+wrdata bias.txt v(vdd) v(iref) v(xdut.iref_dac) v(ik) v(xdut.nbias) v(xdut.vcm)
 .endc
 
 .end

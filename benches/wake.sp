@@ -63,7 +63,7 @@ Rrst rst_src rst_n 1k
 Vpower power_src 0 PWL(0 0 {tsleep} 0 {tsleep + 10n} {vdd} {twake} {vdd} {twake + 10n} 0)
 Rpower power_src pd 1k
 
-Xdut vdd 0 iin iref clk rst_n pd q dsm
+Xdut vdd 0 iin iref clk rst_n pd q iref_alc ik dsm
 Cload q 0 3f
 
 * rshunt as in the density testbench, against stops at clock edges

@@ -1,5 +1,5 @@
 * Bias: reference mirror, vcm and nbias
-.subckt bias vdd vss iref vcm iref_dac ik icentre nbias pd pdb
+.subckt bias vdd vss iref vcm iref_dac ik icentre nbias pd pdb iref_alc
 
 * reference mirror 1:2, L = 135 um for flicker noise
 XP0 iref pgate vdd vdd sg13_lv_pmos w=16u l=135u
@@ -11,8 +11,11 @@ XP2 iref_dac pgate vdd vdd sg13_lv_pmos w=16u l=135u
 * ff 85 C. As a plain diode, P0 would pass that out of iref and the DAC would
 * run 4 to 10 % low, so a follower drives pgate and the leakage goes to vss.
 XNh vdd iref pgate vss sg13_lv_nmos w=4u l=1u
-XNhs1 pgate hbias vss vss sg13_lv_nmos w=4u l=4u $ two units put the pgate pole near 80 kHz
+XNhs1 pgate hbias vss vss sg13_lv_nmos w=4u l=4u $ three units put the pgate pole near 80 kHz
 XNhs2 pgate hbias vss vss sg13_lv_nmos w=4u l=4u
+* The third came with the ALC's copy XPa, which adds 56 % to pgate's gate area:
+* with two units the loop's phase margin fell from 70.9 to 63.6 degrees at fast.
+XNhs3 pgate hbias vss vss sg13_lv_nmos w=4u l=4u
 
 * helper loop compensation, 16.8 pF with a zero near 60 kHz
 * The resistor is rsil, not MOS. A MOS resistor here turned the supply ramp
@@ -61,6 +64,29 @@ XPh hbias pgate vdd vdd sg13_lv_pmos w=3.2u l=30u
 
 * nbias unit
 XNb nbias nbias vss vss sg13_lv_nmos w=4u l=4u
+
+* ALC reference: a 1.75 uA copy into the diode half of the ALC's mirror
+* The ALC carries XP0's fractional noise times its 7.75 uA at code 31, and the
+* copy's and the diode's own noise fall as their current rises, so the copy runs
+* at the most that the ALC's 2 uA supply budget leaves room for. 28.5 um carries
+* 1.75 uA at tt, ss and ff (28 um carried 1.72 uA: per um a wider device carries
+* a little less).
+XPa iref_alc pgate vdd vdd sg13_lv_pmos w=28.5u l=135u
+* seven units and cascodes as in alc_dac, 0.25 uA each, cascode gates on ik
+XMr1 nr iref_alc vss vss sg13_lv_nmos w=3u l=120u
+XMr2 nr iref_alc vss vss sg13_lv_nmos w=3u l=120u
+XMr3 nr iref_alc vss vss sg13_lv_nmos w=3u l=120u
+XMr4 nr iref_alc vss vss sg13_lv_nmos w=3u l=120u
+XMr5 nr iref_alc vss vss sg13_lv_nmos w=3u l=120u
+XMr6 nr iref_alc vss vss sg13_lv_nmos w=3u l=120u
+XMr7 nr iref_alc vss vss sg13_lv_nmos w=3u l=120u
+XKr1 iref_alc ik nr vss sg13_lv_nmos w=5u l=4u
+XKr2 iref_alc ik nr vss sg13_lv_nmos w=5u l=4u
+XKr3 iref_alc ik nr vss sg13_lv_nmos w=5u l=4u
+XKr4 iref_alc ik nr vss sg13_lv_nmos w=5u l=4u
+XKr5 iref_alc ik nr vss sg13_lv_nmos w=5u l=4u
+XKr6 iref_alc ik nr vss sg13_lv_nmos w=5u l=4u
+XKr7 iref_alc ik nr vss sg13_lv_nmos w=5u l=4u
 
 * helper sink bias, a unit of its own
 * The OTAs, the comparator and the dump buffer kick nbias at every change of

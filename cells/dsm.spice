@@ -1,9 +1,11 @@
 * verapulse modulator top level
-.subckt dsm vdd vss iin iref clk rst_n pd q
+.subckt dsm vdd vss iin iref clk rst_n pd q iref_alc ik
 
 * bias, DAC and steering
+* iref_alc (the ALC reference's gate line) and ik (the DAC's Vk) are pins for
+* the ALC DAC (cells/alc_dac.spice), which sits beside the modulator on iin.
 * icentre lands on vg2, so DAC2's mean is cancelled
-Xbias vdd vss iref vcm iref_dac ik vg2 nbias pd pdb bias
+Xbias vdd vss iref vcm iref_dac ik vg2 nbias pd pdb iref_alc bias
 Xdac iref_dac ik out1 out2 vss dac_core
 Xswitch vdd vss q qb out1 out2 iin vg2 dump dac_switch
 Xdump vdd vss nbias iin dump dump dump_buffer
@@ -45,5 +47,6 @@ Cw_nbias nbias vss 100f
 Cw_rst_n rst_n vss 10f
 Cw_pd pd vss 10f
 Cw_pdb pdb vss 40f
+Cw_iref_alc iref_alc vss 50f
 
 .ends dsm

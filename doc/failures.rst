@@ -659,3 +659,44 @@ and no gated edge. The edge probe watches the gated clock only, and during pd
 those flip-flops are held in reset. Both testbenches now end a power-down in
 a high phase of clk with q = 1 and rst_n high, where an edge that got past the
 gate would load bs, and that copy fails with 3 failures and 1 unknown output.
+
+ALC units leaking into iin at code 0
+------------------------------------
+
+The first way to turn an ALC bit off was to pull its cascode gates to vss.
+The unit below then pulls the cascode's source to vss as well, and a 5/4 um
+cascode with its gate and source at vss leaks 28 nA from iin at ff, 85 C
+(a long device in this kit has a threshold near 0.1 V): 31 units would have
+sunk close to 0.9 uA at code 0. Turning off the unit's gate alone leaves
+0.9 nA a unit through the 3/120 um device. An off bit now has both gates at
+vss and a PMOS lifts its cascode source to vdd, so the cascode's iin side
+sits 0.5 V above its gate. The ALC at code 0 sinks 135 pA from iin at fast,
+the drain junctions of its 31 cascodes.
+
+ALC units too long for their gate leakage
+-----------------------------------------
+
+Units of 3/240 um in place of 3/120 um would have cut the ALC's own noise
+at code 31 by about a quarter (excess 154 pA against 164 pA at fast), but
+the 27,000 um2 of gate on iref_alc leaked 12 % of the 1.75 uA reference at
+ff, 85 C, and the full scale fell to 6.78 uA, outside 7.75 uA +- 5 %.
+1.5/120 um units lost 4.3 % there and 2/160 um units 6.9 %. The units are
+3/120 um, which lose 2.1 % at fast.
+
+Ambient source that held iin above the supply
+---------------------------------------------
+
+With an ideal 7.75 uA source standing for the ambient light that the ALC
+cancels, the operating point of the noise testbench at code 31 settled at
+ss, -20 C, 1.08 V with iin at 1.19 V and OTA1's output at its rail, and at
+tt the solver found none. The source now falls off as iin nears vdd, as a
+photodiode's current does, and every corner settles on the balanced point.
+
+Bias loop phase margin with the ALC's copy
+------------------------------------------
+
+The ALC's reference copy XPa (28.5/135 um) adds 56 % to the gate area on
+pgate, and the gate-helper loop's phase margin at fast fell from 70.9 to
+63.6 degrees (limit 60). A third helper sink unit on pgate moves its pole
+back up: 67.5 degrees at fast, and the bias settles faster after power-down
+(46.5 us against 67.9 us at slow).

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Iref iref 0 1u
 Rref iref 0 1g
 
-Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb iref_alc bias
 Xcore iref_dac ik out1 out2 0 dac_core
 Vpower power_src 0 0
 Rpower power_src pd 1k

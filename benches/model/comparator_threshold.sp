@@ -9,7 +9,7 @@ Comparator threshold and hysteresis from slow ramps of x2, for the model
 * The comparator path as in the modulator: bias, the vcm tap, StrongARM and
 * latch, with the top level's wire loads and the switch buffers' load on q.
 .subckt chain vdd clk x2 vcm q
-Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb iref_alc bias
 Xcore iref_dac ik out1 out2 0 dac_core
 Vpower power_src 0 0
 Rpower power_src pd 1k

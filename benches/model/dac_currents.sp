@@ -13,7 +13,7 @@ Rq qsrc q 1k
 Vqb qbsrc 0 {(1-qset)*vdd}
 Rqb qbsrc qb 1k
 
-Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb bias
+Xbias vdd 0 iref vcm iref_dac ik icentre nbias pd pdb iref_alc bias
 Xcore iref_dac ik out1 out2 0 dac_core
 Vpower power_src 0 0
 Rpower power_src pd 1k
