@@ -1,4 +1,4 @@
-verapulse input-referred noise with the ALC at code 0 and at code 31
+verapulse input-referred noise against the ALC's code
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
@@ -19,17 +19,27 @@ verapulse input-referred noise with the ALC at code 0 and at code 31
 Iph vdd iin DC 0 AC 1
 
 * As the noise testbench: DAC1 held on iin, the clock frozen, integrated from
-* 10 Hz to 1 kHz at 1000 points a decade. At code 31 the ambient source
-* carries the ALC's nominal 7.75 uA, and servo 1 what the ALC sinks beyond it.
+* 10 Hz to 1 kHz at 1000 points a decade, at codes 0 to 28 in steps of 4 and at
+* 31. The ambient source carries the code's nominal current, 0.25 uA a step,
+* and servo 1 what the ALC sinks beyond it.
 .control
 set filetype=ascii
-let codes = vector(2)
-let codes[1] = 31
+let codes = vector(9) * 4
+let codes[8] = 31
 let k = 0
-while k < 2
+let plot_index = 2
+while k < 9
   let code = codes[k]
-  let on = floor(code / 31)
-  alter valc dc = $&on * $&vdd
+  let b4 = floor(code / 16)
+  let b3 = floor(code / 8) - 2 * floor(code / 16)
+  let b2 = floor(code / 4) - 2 * floor(code / 8)
+  let b1 = floor(code / 2) - 2 * floor(code / 4)
+  let b0 = code - 2 * floor(code / 2)
+  alter valc4 dc = $&b4 * $&vdd
+  alter valc3 dc = $&b3 * $&vdd
+  alter valc2 dc = $&b2 * $&vdd
+  alter valc1 dc = $&b1 * $&vdd
+  alter valc0 dc = $&b0 * $&vdd
   alter vambient dc = 0.25 * $&code
   op
   let x1_mv = 1000 * (v(x1) - v(vcm))
@@ -38,14 +48,10 @@ while k < 2
   echo "code $&code: x1 $&x1_mv mV, x2 $&x2_mv mV from vcm, servo 1 $&servo_ua uA"
   if abs(x1_mv) < 100 & abs(x2_mv) < 100 & abs(servo_ua) < 0.5
     noise v(x1) iph dec 1000 10 1k 1
-    * the integrated plot of this noise run (noise2, then noise4)
-    if k = 0
-      setplot noise2
-      write noise_code0.raw
-    else
-      setplot noise4
-      write noise_code31.raw
-    end
+    * each noise run makes a spectrum plot and then its integrated plot
+    setplot noise{$&plot_index}
+    write noise_code{$&code}.raw
+    let plot_index = plot_index + 2
   else
     echo "operating point not balanced at code $&code: no noise figure"
   end

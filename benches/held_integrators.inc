@@ -38,13 +38,17 @@ Vrst_n rst_n 0 {vdd}
 Xreset vdd 0 rst_n iin x1 vg2 x2 int_reset
 Xclamp vdd iin x1 pdb input_clamp
 
-* ALC DAC on iin, code 0 from 1 kohm sources; alc_noise sets code 31
-Valc alc_src 0 0
-Ralc4 alc_src alc4 1k
-Ralc3 alc_src alc3 1k
-Ralc2 alc_src alc2 1k
-Ralc1 alc_src alc1 1k
-Ralc0 alc_src alc0 1k
+* ALC DAC on iin, code 0 from 1 kohm sources; alc_noise sets other codes
+Valc4 alc4_src 0 0
+Valc3 alc3_src 0 0
+Valc2 alc2_src 0 0
+Valc1 alc1_src 0 0
+Valc0 alc0_src 0 0
+Ralc4 alc4_src alc4 1k
+Ralc3 alc3_src alc3 1k
+Ralc2 alc2_src alc2 1k
+Ralc1 alc1_src alc1 1k
+Ralc0 alc0_src alc0 1k
 Xalc vdd 0 iref_alc ik iin alc4 alc3 alc2 alc1 alc0 alc_dac
 * the ambient photocurrent that the ALC cancels, in uA on alc_ambient, noiseless
 * It falls off as iin nears vdd, as a photodiode's current does. As an ideal

@@ -12,7 +12,8 @@ import matplotlib.pyplot as pyplot  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.ticker import FormatStrFormatter, LogLocator  # noqa: E402
 
-from measure import sndr  # noqa: E402
+from measure import alc_noise, sndr  # noqa: E402
+from measure.noise_share import read_raw, shares  # noqa: E402
 from measure.waveform import BadWaveform, read_table  # noqa: E402
 from model import bench, linearity, linearity_record, noise  # noqa: E402
 from model.linearity_record import shown  # noqa: E402
@@ -161,11 +162,48 @@ def plot_density(build, out):
             f"{short_counted} clocks after {short_settling}, lines a window of {long_counted} clocks after {long_settling}.")
 
 
+# noise against the ALC's code
+
+ALC_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+
+
+def alc_noise_pa(folder):
+    """Input-referred noise in pA at each of ALC_CODES, from one alc_noise run folder."""
+    return [1e12 * shares(read_raw(Path(folder) / f"noise_code{code}.raw"))[0] for code in ALC_CODES]
+
+
+def plot_alc_noise(folders, out):
+    """Input-referred noise against the ALC's code, one line per alc_noise run folder."""
+    figure, axes = new_axes()
+    parts = []
+    try:
+        for folder in map(Path, folders):
+            noise_pa = alc_noise_pa(folder)
+            axes.plot(ALC_CODES, noise_pa, marker="o", linewidth=1.2, label=folder.name)
+            excess = alc_noise.excess(noise_pa[0], noise_pa[-1])
+            parts.append(f"at {folder.name} {noise_pa[0]:.3g} pA at code 0 and {noise_pa[-1]:.3g} pA at code 31, "
+                         f"an excess of {excess:.3g} pA")
+    except BaseException:
+        pyplot.close(figure)
+        raise
+    axes.set_xlabel("ALC code")
+    axes.set_ylabel("Input-referred noise, 10 Hz to 1 kHz (pA rms)")
+    axes.set_xlim(0, 31)
+    axes.set_ylim(bottom=0)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out)
+    return (f"Input-referred circuit noise from 10 Hz to 1 kHz against the ALC's code, .noise estimates on the "
+            f"schematic with DAC1 held on iin, from {', '.join(shown(folder) for folder in folders)}: "
+            + "; ".join(parts) + ".")
+
+
 PLOTS = {
     "spectrum": (plot_spectrum, "model_spectrum.png", "model run folder OUT/spec/model/CORNER"),
     "dac": (plot_dac, "dac_current.png", "dac run folders OUT/spec/dac/CORNER_vdd_1.08"),
     "noise": (plot_noise, "input_noise.png", "model run folders OUT/spec/model/CORNER"),
     "density": (plot_density, "density_error.png", "make linearity build folder (build/linearity)"),
+    "alc_noise": (plot_alc_noise, "alc_noise.png", "alc_noise run folders OUT/spec/alc_noise/CORNER"),
 }
 
 

@@ -203,3 +203,31 @@ def test_command_line_refuses_two_folders_for_one_run(tmp_path):
     with pytest.raises(SystemExit):
         plots.main(["spectrum", str(tmp_path), str(tmp_path)])
     assert plots.main(["noise", str(tmp_path), "--out", str(tmp_path / "noise.png")]) == 1
+
+
+# noise against the ALC's code
+
+def alc_noise_folder(folder, noise_at):
+    """An alc_noise run folder with one integrated noise rawfile a code."""
+    from tests.test_alc_noise import record
+    folder.mkdir(parents=True, exist_ok=True)
+    for code in plots.ALC_CODES:
+        record(folder / f"noise_code{code}.raw", noise_at(code), {"xbias.xp0": 0.5 * noise_at(code)})
+    return folder
+
+
+def test_alc_noise_plot(tmp_path):
+    folder = alc_noise_folder(tmp_path / "fast", lambda code: (30 + 4 * code / 31 * 10) * 1e-12)
+    out = tmp_path / "alc_noise.png"
+    caption = plots.plot_alc_noise([folder], out)
+    assert png_size(out) == (800, 500)
+    # 30 pA at code 0 and 70 pA at code 31: sqrt(70^2 - 30^2) = 63.2 pA
+    assert "30 pA at code 0 and 70 pA at code 31, an excess of 63.2 pA" in caption
+    assert plots.alc_noise_pa(folder)[plots.ALC_CODES.index(16)] == pytest.approx((30 + 640 / 31) * 1e-12 * 1e12)
+
+
+def test_alc_noise_plot_with_a_missing_code_fails(tmp_path):
+    folder = alc_noise_folder(tmp_path / "fast", lambda code: 40e-12)
+    (folder / "noise_code12.raw").unlink()
+    with pytest.raises(BadWaveform):
+        plots.plot_alc_noise([folder], tmp_path / "alc_noise.png")
