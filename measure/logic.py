@@ -12,8 +12,9 @@ from model import noise, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_nominal.params"
-BENCH_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "rtl" / "dsm_ctrl.sv", ROOT / "rtl" / "dsm_ctrl_tb.sv"]
-RESET_SOURCES = [ROOT / "rtl" / "dsm_ctrl.sv", ROOT / "rtl" / "dsm_ctrl_reset_tb.sv"]
+BENCH_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "rtl" / "dsm_ctrl.sv", ROOT / "rtl" / "gated_clock_probe.sv",
+                 ROOT / "rtl" / "dsm_ctrl_tb.sv"]
+RESET_SOURCES = [ROOT / "rtl" / "dsm_ctrl.sv", ROOT / "rtl" / "gated_clock_probe.sv", ROOT / "rtl" / "dsm_ctrl_reset_tb.sv"]
 
 # the kit's Verilog models of its standard cells (dsm_ctrl holds its clock-gating cell)
 KIT_CELLS = ("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",

@@ -42,6 +42,17 @@ def slowest(time, supply, nodes, bands):
     return name, max(times[name], 0.0)
 
 
+def node_bands(words, default=None):
+    """{column: band in V} from words NAME=BAND, or NAME alone when default gives the band."""
+    bands = {}
+    for word in words:
+        name, _, band = word.partition("=")
+        if not band and default is None:
+            raise BadWaveform(f"node {name} has no band")
+        bands[name.lower()] = float(band) if band else default
+    return bands
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="wrdata table with time, the supply and the bias nodes")
@@ -50,10 +61,7 @@ def main(argv=None):
     parser.add_argument("nodes", nargs="+", help="bias node columns, each as NAME or NAME=BAND")
     args = parser.parse_args(argv)
     try:
-        bands = {}
-        for word in args.nodes:
-            name, _, band = word.partition("=")
-            bands[name.lower()] = float(band) if band else args.band
+        bands = node_bands(args.nodes, args.band)
         table = read_table(args.table, [args.supply, *bands])
         name, seconds = slowest(table["time"], table[args.supply.lower()], {node: table[node] for node in bands}, bands)
     except ValueError as error:

@@ -66,12 +66,7 @@ def main(argv=None):
     parser.add_argument("nodes", nargs="+", help="bias node columns, each as NAME=BAND in V")
     args = parser.parse_args(argv)
     try:
-        bands = {}
-        for word in args.nodes:
-            name, _, band = word.partition("=")
-            if not band:
-                raise BadWaveform(f"node {name} has no band")
-            bands[name.lower()] = float(band)
+        bands = settle.node_bands(args.nodes)
         table = read_table(args.table, ["v(pd)", "v(rst_n)", "v(clk)", "v(q)", *bands])
         time, pd, rst_n = table["time"], table["v(pd)"], table["v(rst_n)"]
         name, seconds = slowest(time, pd, rst_n, args.vdd, {node: table[node] for node in bands}, bands)

@@ -15,8 +15,7 @@ module dsm_ctrl_reset_tb;
   bit running = 1'b0;
   int checks = 0;
   int unknown_outputs = 0;
-  bit closing_pulse = 1'b0;
-  int pd_clock_edges = 0;
+  int pd_clock_edges;
 
   dsm_ctrl dut (.clk(clk), .rst_n(rst_n), .pd(pd), .q(q), .bs(bs), .valid(valid));
 
@@ -34,21 +33,8 @@ module dsm_ctrl_reset_tb;
     end
   endtask
 
-  // clock edges at the flip-flops in power-down, but for the end of a pulse
-  // already high when pd rises
-  always @(posedge pd)
-    closing_pulse = (dut.gated_clk === 1'b1);
-
-  always @(dut.gated_clk) begin
-    if (pd === 1'b1) begin
-      if (closing_pulse && dut.gated_clk === 1'b0) begin
-        closing_pulse = 1'b0;
-      end else begin
-        pd_clock_edges++;
-        $display("error at %0.3f ns: gated clock edge to %b with pd high", $realtime, dut.gated_clk);
-      end
-    end
-  end
+  // clock edges at the flip-flops in power-down
+  gated_clock_probe probe (.pd(pd), .gated_clk(dut.gated_clk), .edges(pd_clock_edges));
 
   // the clock generator finishes its cycle and then waits
   task automatic stop_clock();

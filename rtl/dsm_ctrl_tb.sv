@@ -22,8 +22,7 @@ module dsm_ctrl_tb;
   int   checks = 0;
   int   failures = 0;
   bit   edge_passed = 1'b0;
-  bit   closing_pulse = 1'b0;
-  int   pd_clock_edges = 0;
+  int   pd_clock_edges;
   int   pd_q_changes = 0;
 
   dsm_model model (.clk(clk), .rst_n(rst_n), .q(q));
@@ -106,20 +105,7 @@ module dsm_ctrl_tb;
   end
 
   // clock edges at the flip-flops in power-down
-  // A pulse already high when pd rises ends with clk, and its falling edge is allowed.
-  always @(posedge pd)
-    closing_pulse = (dut.gated_clk === 1'b1);
-
-  always @(dut.gated_clk) begin
-    if (pd === 1'b1) begin
-      if (closing_pulse && dut.gated_clk === 1'b0) begin
-        closing_pulse = 1'b0;
-      end else begin
-        pd_clock_edges++;
-        $display("failure at %0.3f ns: gated clock edge to %b with pd high", $realtime, dut.gated_clk);
-      end
-    end
-  end
+  gated_clock_probe probe (.pd(pd), .gated_clk(dut.gated_clk), .edges(pd_clock_edges));
 
   always @(q)
     if (pd === 1'b1)

@@ -10,7 +10,7 @@ from measure import logic
 ROOT = Path(__file__).resolve().parent.parent
 COPIED = [
     "measure/__init__.py", "measure/logic.py", "model/__init__.py", "model/noise.py", "model/simulate.py", "model/dsm_model.sv",
-    "rtl/dsm_ctrl.sv", "rtl/dsm_ctrl_tb.sv", "rtl/dsm_ctrl_reset_tb.sv", "tests/cases/model_nominal.params",
+    "rtl/dsm_ctrl.sv", "rtl/gated_clock_probe.sv", "rtl/dsm_ctrl_tb.sv", "rtl/dsm_ctrl_reset_tb.sv", "tests/cases/model_nominal.params",
 ]
 
 
@@ -46,8 +46,9 @@ def changed_design(tmp_path, monkeypatch, old, new):
     assert old in source
     changed = tmp_path / "dsm_ctrl.sv"
     changed.write_text(source.replace(old, new))
-    monkeypatch.setattr(logic, "BENCH_SOURCES", [ROOT / "model" / "dsm_model.sv", changed, ROOT / "rtl" / "dsm_ctrl_tb.sv"])
-    monkeypatch.setattr(logic, "RESET_SOURCES", [changed, ROOT / "rtl" / "dsm_ctrl_reset_tb.sv"])
+    monkeypatch.setattr(logic, "BENCH_SOURCES", [ROOT / "model" / "dsm_model.sv", changed, ROOT / "rtl" / "gated_clock_probe.sv",
+                                                 ROOT / "rtl" / "dsm_ctrl_tb.sv"])
+    monkeypatch.setattr(logic, "RESET_SOURCES", [changed, ROOT / "rtl" / "gated_clock_probe.sv", ROOT / "rtl" / "dsm_ctrl_reset_tb.sv"])
     return tmp_path / "work"
 
 

@@ -83,3 +83,11 @@ def test_command_prints_settle_time(tmp_path, capsys):
     printed = capsys.readouterr().out
     value = float(printed.split("settle_us = ")[1].split()[0])
     assert value == pytest.approx(10 * math.log(1000) + 1, rel=0.02)
+
+
+def test_node_bands_with_and_without_a_default():
+    assert settle.node_bands(["V(A)=0.2e-3", "v(b)"], default=2e-3) == {"v(a)": 0.2e-3, "v(b)": 2e-3}
+    with pytest.raises(BadWaveform, match="no band"):
+        settle.node_bands(["v(a)=1e-3", "v(b)"])
+    with pytest.raises(ValueError):
+        settle.node_bands(["v(a)=wide"])
