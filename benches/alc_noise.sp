@@ -1,4 +1,4 @@
-verapulse input-referred noise against the ALC's code
+verapulse input-referred noise with the ALC at code 0 and at one code more
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
@@ -14,21 +14,25 @@ verapulse input-referred noise against the ALC's code
 .lib cornerCAP.lib cap_typ
 
 .param vdd=1.2
+.param alc_code=31
 .csparam vdd={vdd}
+.csparam alc_code={alc_code}
 .include held_integrators.inc
 Iph vdd iin DC 0 AC 1
 
 * As the noise testbench: DAC1 held on iin, the clock frozen, integrated from
-* 10 Hz to 1 kHz at 1000 points a decade, at codes 0 to 28 in steps of 4 and at
-* 31. The ambient source carries the code's nominal current, 0.25 uA a step,
-* and servo 1 what the ALC sinks beyond it.
+* 10 Hz to 1 kHz at 1000 points a decade, at code 0 and then at alc_code. The
+* ambient source carries the code's nominal current, 0.25 uA a step, and
+* servo 1 what the ALC sinks beyond it. One run through nine codes found
+* false operating points at codes 12 to 24 at slow, after codes 0 to 8 had
+* balanced, so a run takes two codes and the noise against code a run a code.
 .control
 set filetype=ascii
-let codes = vector(9) * 4
-let codes[8] = 31
+let codes = vector(2)
+let codes[1] = $&alc_code
 let k = 0
 let plot_index = 2
-while k < 9
+while k < 2
   let code = codes[k]
   let b4 = floor(code / 16)
   let b3 = floor(code / 8) - 2 * floor(code / 16)

@@ -164,28 +164,35 @@ def plot_density(build, out):
 
 # noise against the ALC's code
 
-ALC_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-
-
-def alc_noise_pa(folder):
-    """Input-referred noise in pA at each of ALC_CODES, from one alc_noise run folder."""
-    return [1e12 * shares(read_raw(Path(folder) / f"noise_code{code}.raw"))[0] for code in ALC_CODES]
+def alc_noise_points(folder):
+    """{code: input-referred noise in pA} from the integrated noise rawfiles of one alc_noise run folder."""
+    found = {}
+    for path in sorted(Path(folder).glob("noise_code*.raw")):
+        code = path.stem.removeprefix("noise_code")
+        if not code.isdigit():
+            raise BadWaveform(f"{path} does not name a code")
+        found[int(code)] = 1e12 * shares(read_raw(path))[0]
+    if 0 not in found or len(found) < 2:
+        raise BadWaveform(f"{folder} holds no noise at code 0 and at another code")
+    return found
 
 
 def plot_alc_noise(folders, out):
-    """Input-referred noise against the ALC's code, one line per alc_noise run folder."""
+    """Input-referred noise against the ALC's code, one line a corner, from alc_noise run folders
+    OUT/spec/alc_noise/CORNER or CORNER_alc_code_N, each holding code 0 and one code more."""
+    corners = {}
+    for folder in map(Path, folders):
+        corner = folder.name.split("_alc_code_")[0]
+        corners.setdefault(corner, {}).update(alc_noise_points(folder))
     figure, axes = new_axes()
     parts = []
-    try:
-        for folder in map(Path, folders):
-            noise_pa = alc_noise_pa(folder)
-            axes.plot(ALC_CODES, noise_pa, marker="o", linewidth=1.2, label=folder.name)
-            excess = alc_noise.excess(noise_pa[0], noise_pa[-1])
-            parts.append(f"at {folder.name} {noise_pa[0]:.3g} pA at code 0 and {noise_pa[-1]:.3g} pA at code 31, "
-                         f"an excess of {excess:.3g} pA")
-    except BaseException:
-        pyplot.close(figure)
-        raise
+    for corner, found in corners.items():
+        codes = sorted(found)
+        axes.plot(codes, [found[code] for code in codes], marker="o", linewidth=1.2, label=corner)
+        text = f"at {corner}, codes {', '.join(map(str, codes))}: {found[0]:.3g} pA at code 0"
+        if 31 in found:
+            text += f" and {found[31]:.3g} pA at code 31, an excess of {alc_noise.excess(found[0], found[31]):.3g} pA"
+        parts.append(text)
     axes.set_xlabel("ALC code")
     axes.set_ylabel("Input-referred noise, 10 Hz to 1 kHz (pA rms)")
     axes.set_xlim(0, 31)
@@ -203,7 +210,7 @@ PLOTS = {
     "dac": (plot_dac, "dac_current.png", "dac run folders OUT/spec/dac/CORNER_vdd_1.08"),
     "noise": (plot_noise, "input_noise.png", "model run folders OUT/spec/model/CORNER"),
     "density": (plot_density, "density_error.png", "make linearity build folder (build/linearity)"),
-    "alc_noise": (plot_alc_noise, "alc_noise.png", "alc_noise run folders OUT/spec/alc_noise/CORNER"),
+    "alc_noise": (plot_alc_noise, "alc_noise.png", "alc_noise run folders OUT/spec/alc_noise/CORNER_alc_code_N"),
 }
 
 

@@ -207,27 +207,46 @@ def test_command_line_refuses_two_folders_for_one_run(tmp_path):
 
 # noise against the ALC's code
 
-def alc_noise_folder(folder, noise_at):
+def alc_noise_folder(folder, noise_at, codes):
     """An alc_noise run folder with one integrated noise rawfile a code."""
     from tests.test_alc_noise import record
     folder.mkdir(parents=True, exist_ok=True)
-    for code in plots.ALC_CODES:
+    for code in codes:
         record(folder / f"noise_code{code}.raw", noise_at(code), {"xbias.xp0": 0.5 * noise_at(code)})
     return folder
 
 
+def linear(code):
+    return (30 + 40 * code / 31) * 1e-12
+
+
 def test_alc_noise_plot(tmp_path):
-    folder = alc_noise_folder(tmp_path / "fast", lambda code: (30 + 4 * code / 31 * 10) * 1e-12)
+    folders = [alc_noise_folder(tmp_path / f"fast_alc_code_{code}.0", linear, (0, code)) for code in (4, 16, 31)]
     out = tmp_path / "alc_noise.png"
-    caption = plots.plot_alc_noise([folder], out)
+    caption = plots.plot_alc_noise(folders, out)
     assert png_size(out) == (800, 500)
     # 30 pA at code 0 and 70 pA at code 31: sqrt(70^2 - 30^2) = 63.2 pA
-    assert "30 pA at code 0 and 70 pA at code 31, an excess of 63.2 pA" in caption
-    assert plots.alc_noise_pa(folder)[plots.ALC_CODES.index(16)] == pytest.approx((30 + 640 / 31) * 1e-12 * 1e12)
+    assert "at fast, codes 0, 4, 16, 31: 30 pA at code 0 and 70 pA at code 31, an excess of 63.2 pA" in caption
+    assert plots.alc_noise_points(folders[1])[16] == pytest.approx(30 + 640 / 31)
 
 
-def test_alc_noise_plot_with_a_missing_code_fails(tmp_path):
-    folder = alc_noise_folder(tmp_path / "fast", lambda code: 40e-12)
-    (folder / "noise_code12.raw").unlink()
+def test_alc_noise_plot_keeps_corners_apart(tmp_path):
+    folders = [alc_noise_folder(tmp_path / "tt_alc_code_8.0", linear, (0, 8)),
+               alc_noise_folder(tmp_path / "slow", lambda code: 2 * linear(code), (0, 31))]
+    caption = plots.plot_alc_noise(folders, tmp_path / "alc_noise.png")
+    assert "at tt, codes 0, 8: 30 pA at code 0;" in caption
+    assert "at slow, codes 0, 31: 60 pA at code 0 and 140 pA at code 31" in caption
+
+
+def test_alc_noise_plot_without_code_0_fails(tmp_path):
+    folder = alc_noise_folder(tmp_path / "fast_alc_code_12.0", linear, (12,))
+    with pytest.raises(BadWaveform):
+        plots.plot_alc_noise([folder], tmp_path / "alc_noise.png")
+
+
+def test_alc_noise_plot_with_a_garbled_run_fails(tmp_path):
+    folder = alc_noise_folder(tmp_path / "fast_alc_code_12.0", linear, (0, 12))
+    raw = folder / "noise_code12.raw"
+    raw.write_text(raw.read_text().replace("Values:", "Valuez:"))
     with pytest.raises(BadWaveform):
         plots.plot_alc_noise([folder], tmp_path / "alc_noise.png")
