@@ -9,9 +9,9 @@ case S1, and a review of the first cut (its cells, testbenches and sign-off run)
 added cases V1 to V4. A review of the release (its cells, testbenches, model
 and layout script, with short runs at one corner) added cases W1 to W6, and
 a review of the extensions (power-down, the ALC DAC, more blocks drawn and the
-decimator, by reading and hand calculation) added cases X1 to X10. X2 and the
-power-down cases X3, X4, X6 and X10 are built; X5 is built for dsm_ctrl, and
-the others wait for the blocks they concern.
+decimator, by reading and hand calculation) added cases X1 to X10. X2, the
+power-down cases X3, X4, X6 and X10 and the ALC cases X1, X8 and X9 are
+built; X5 is built for dsm_ctrl, and X7 waits for the blocks it concerns.
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +266,21 @@ the others wait for the blocks they concern.
        switches and clamp together, 1 nA or less). In the CI run of commit
        dddd580 (schematic): iin peaks at 0.928 V (slow, 0.15 V under vdd),
        0 %FS after the overload, 88 pA of leakage at fast.
+   * - X1
+     - Every current derived from pgate carries the reference diode XP0's
+       fractional noise, 14 pA per uA in band at fast; a 15.75 uA ALC fed
+       from it adds about 220 pA, and about 250 pA with its own mirror,
+       against a 70 pA row. A gate RC filter cannot help.
+     - serious
+     - A 5-bit ALC of 0 to 7.75 uA, its excess noise at code 31 budgeted at
+       170 pA, the specification's noise and density rows judged at code 0.
+       The ALC's copy XPa runs at 1.75 uA, the most its 2 uA supply budget
+       leaves, into seven reference units; units of L = 120 um, since longer
+       ones leaked too much of the reference through their gates at ff, 85 C.
+     - row alc_noise_excess at every corner: 164.5 pA at fast in the CI run
+       of commit 317d995 (schematic; XP0 125.5 pA, XPa 75.1 pA, the
+       reference units 67.5 pA and the array 38.5 pA at code 31), and the
+       noise rows at code 0, 41.0 pA at fast in the same run.
    * - X2
      - DAC1's run charge follows dump's level while DAC1 sinks from it
        against iin's level. The dump follower's replica put dump 5.1 mV below
@@ -326,6 +341,28 @@ the others wait for the blocks they concern.
        third device in the set gate so that q and qb keep equal loads.
      - row pd_q (q at most 0.1 vdd with pd high, from a latch that held a
        one): 1.4e-5 vdd at fast in the CI run of commit 6f5ff37.
+   * - X8
+     - 63 ALC units add about 75 % to the circuit's devices, so a
+       whole-circuit run passes 3 minutes.
+     - minor
+     - 5 bits (31 units, alc_dac 101 transistors against the modulator's
+       196). The whole-circuit testbenches of the specification's rows carry
+       the ALC's reference, which is in the bias cell, and not its array;
+       the array is carried by the noise, stability, leakage, powerdown,
+       alc, alc_noise and alc_density testbenches.
+     - the run times in the README: a density run at tt took 238 s without
+       the ALC and 369 s with a first cut of it, side by side; alc_density,
+       the one whole-circuit testbench with the array, took 7.8 to
+       8.5 minutes a corner in the CI run of commit 317d995 (200 counted
+       clocks at each of two currents).
+   * - X9
+     - alc_gain at 10.4 and 11.6 uA with code 40 sits 0.4 uA from the range
+       edges, inside the ALC's own +-5 %.
+     - minor
+     - Code 20 with 5.5 and 6.5 uA, residuals of 0.5 and 1.5 uA.
+     - row alc_gain at every corner: 0.5 %FS at worst (fast, densities 0.290
+       and 0.785 with the ALC 2 % low) in the CI run of commit 317d995
+       (schematic).
    * - X10
      - An NMOS power-down switch on iref_dac leaks up to 9 nA of the 2 uA
        at ff, 85 C.

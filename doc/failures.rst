@@ -700,3 +700,21 @@ pgate, and the gate-helper loop's phase margin at fast fell from 70.9 to
 63.6 degrees (limit 60). A third helper sink unit on pgate moves its pole
 back up: 67.5 degrees at fast, and the bias settles faster after power-down
 (46.5 us against 67.9 us at slow).
+
+Held-integrator operating point at slow, ALC codes 12 to 28
+-----------------------------------------------------------
+
+In the alc_noise testbench at slow (ss, -20 C, 1.08 V), the operating point
+at ALC codes 12 to 28 settles with OTA1's output about 0.65 V below vcm and
+x2 0.3 V above it, so the run gives no noise figure there; one run through
+nine codes balanced code 28 after codes 0 to 8 and not codes 12 to 24, and
+runs of code 0 and one code more balance none of 12 to 28. Codes 0 to 8 and
+31 balance at slow, and every code at tt and fast. The false point belongs to
+the testbench's DC servos around the held integrators rather than to the
+circuit: alc_density runs the whole modulator at code 20 at slow and counts
+0.25 and 0.75 as it should. At the crossing ff, -20 C, 1.32 V (outside CI)
+the operating point at code 31 is not found either: the transient fallback
+stops with 'timestep too small'. Not fixed: the noise-against-code plot
+leaves those slow points out and says so, alc_noise_excess is taken at code
+31, where tt, slow and fast balance, and the crossing table lists the
+missing figure.

@@ -10,8 +10,10 @@ and uses only sg13_lv MOS, cap_cmim and rsil. The digital block dsm_ctrl
 retimes q into bs on the falling clock edge and raises valid once the 20
 settling clocks after reset have passed. Between measurements the pin pd
 powers the modulator down: every analog current stops, the photodiode is
-shorted to vdd, q is held at 0 and dsm_ctrl's clock is gated. The datasheet is
-doc/datasheet.rst.
+shorted to vdd, q is held at 0 and dsm_ctrl's clock is gated. Beside the
+modulator on iin, a 5-bit ambient-light cancellation (ALC) DAC sinks
+alc[4:0] x 0.25 uA (0 to 7.75 uA), so that the 2 uA range digitises the
+photocurrent less the ambient. The datasheet is doc/datasheet.rst.
 
 ```
   photodiode             C1 50 pF                    C2 40 pF
@@ -25,12 +27,17 @@ doc/datasheet.rst.
                    |                                                     (clk, vcm tap)      |
      dac_switch <----------------------------------------------------------------------------+
      dac_core: wide-swing cascode mirror with precise gain, Vk from one generator, drawn (L = 120 um units)
-     bias: 1 uA from iref, 1:2 PMOS mirror (L = 135 um) with a gate-helper loop, vcm, nbias
+     bias: 1 uA from iref, 1:2 PMOS mirror (L = 135 um) with a gate-helper loop, vcm, nbias,
+           the ALC's 1.75 uA reference
      dump_buffer: two-stage amplifier that holds dump at iin's level, so DAC1 steps between equal voltages
      int_reset: transmission gates short C1 and C2 while rst_n is low, clock running or not
      input_clamp: PMOS diode from iin to x1, holds iin inside the supply in an overload;
                   PMOS from iin to vdd that shorts the photodiode in power-down
      pd: bias currents off, comparator held in precharge, latch cleared (q = 0)
+
+     alc_dac (beside the modulator on iin): 31 units of 0.25 uA, switched in binary
+              groups by alc[4:0], mirrored from a 1.75 uA reference in the bias cell,
+              cascodes on the DAC's Vk; off in power-down with the bias
 
      q, clk, rst_n, pd --> dsm_ctrl (rtl/dsm_ctrl.sv) --> bs, valid
 ```
@@ -38,31 +45,33 @@ doc/datasheet.rst.
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of commit
-6f5ff37 with an empty HOME, on 2026-12-26, which ran `signoff run` on both
+317d995 with an empty HOME, on 2026-12-26, which ran `signoff run` on both
 configurations. Both ended SIGNOFF PASS. The DAC core is drawn, and every testbench that
 holds it simulates its extraction (Magic, capacitance only).
 Every other block is simulated from its schematic. The SNDR comes from the
 real-number model, whose parameters come from block simulations at the same
 corner. Each row takes its worst case over the corners tt, slow (ss, -20 C,
 1.08 V, passives wcs) and fast (ff, 85 C, 1.32 V, passives bcs) unless it says
-otherwise. The rows, their order and their figures are those of the datasheet
+otherwise. The specification's rows hold with pd low and the ALC at code 0;
+how each testbench carries the ALC is said under "Ambient-light
+cancellation" below. The rows, their order and their figures are those of the datasheet
 (doc/datasheet.rst), which also lists the model's parameters at each corner,
 the timing requirements and the area.
 
 | Row | Limit | Result | Worst at | Source | Testbench |
 |---|---|---|---|---|---|
 | density_typical: bit-density error at 0.2, 1.0 and 1.8 uA, tt | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | schematic | density |
-| density: the same at every corner | <= 2 %FS | 0.67 %FS | fast, 1.8 uA | schematic | density |
-| density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.67 %FS | fast, 1.0 and 1.8 uA | schematic | density |
+| density: the same at every corner | <= 2 %FS | 0.33 %FS | tt, 0.2 uA | schematic | density |
+| density_mismatch: 3 mismatch draws per corner and input | <= 2 %FS | 0.33 %FS | tt, 0.2 uA, draw 1 | schematic | density |
 | dac_flatness: DAC current over vcm +-150 mV, 1.08 V | <= 0.3 % | 0.136 % | fast | extracted DAC core | dac |
-| noise: input-referred, 10 Hz to 1 kHz (.noise estimate, 1000 points a decade) | <= 60 pA | 41.0 pA | fast | schematic | noise |
+| noise: input-referred, 10 Hz to 1 kHz (.noise estimate, 1000 points a decade), ALC at code 0 | <= 60 pA | 41.0 pA | fast | schematic | noise |
 | noise_stretch | <= 45 pA | 41.0 pA | fast | schematic | noise |
-| pm_int1: first integrator phase margin | >= 60 deg | 67.9 deg | fast | schematic | stability |
+| pm_int1: first integrator phase margin | >= 60 deg | 67.8 deg | fast | schematic | stability |
 | pm_int2: second integrator phase margin | >= 60 deg | 94.6 deg | fast | schematic | stability |
-| power: total at 1 uA, tt | <= 100 uW | 45.7 uW | tt | schematic | density |
-| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest of eight noise seeds | >= 76 dB | 82.2 dB (power mean 83.0 dB) | fast | model | model |
-| sndr_stretch | >= 82 dB | 82.2 dB | fast | model | model |
-| sndr_harmonic (own row): worst harmonic of the tone over the eight seeds, below the tone | >= 87 dB | 89.8 dB | fast | model | model |
+| power: total at 1 uA, tt, with the ALC's reference | <= 100 uW | 49.1 uW | tt | schematic | density |
+| sndr: 0.9 uA peak at 101.5625 Hz on 1 uA, 65536 clocks, lowest of eight noise seeds | >= 76 dB | 82.3 dB (power mean 82.9 dB) | fast | model | model |
+| sndr_stretch | >= 82 dB | 82.3 dB | fast | model | model |
+| sndr_harmonic (own row): worst harmonic of the tone over the eight seeds, below the tone | >= 87 dB | 89.7 dB | fast | model | model |
 | model_agreement: model against transistors at 0.2, 1.0, 1.8 uA | <= 1.5 %FS | 0 %FS | every corner and input | model and schematic | agreement |
 | logic_bench: failures of the self-checking testbench | 0 | 0 | no corner | RTL (Icarus) | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL (Icarus) | logic |
@@ -70,8 +79,15 @@ the timing requirements and the area.
 | flow_violations: routing, DRC and antenna | 0 | 0 | slow and fast | routed dsm_ctrl | flow |
 | flow_setup_slack, 5 % derate | >= 0 ns | 8.68 ns | slow | routed dsm_ctrl | flow |
 | flow_hold_slack, 5 % derate | >= 0 ns | 0.140 ns | fast | routed dsm_ctrl | flow |
-| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 54.9 us | slow | schematic | powerup |
-| pm_bias (own row): bias gate-helper loop phase margin | >= 60 deg | 70.9 deg | fast | schematic | bias_loop |
+| alc_gain (own row): density at 6.5 uA less density at 5.5 uA, ALC at code 20, against 0.5 | <= 2 %FS | 0.5 %FS | fast | schematic | alc_density |
+| alc_full_scale (own row): ALC current at code 31, iin at vcm | 7.75 uA +- 5 % | 7.59 to 7.75 uA | fast | schematic | alc |
+| alc_full_scale_mismatch (own row): the same, 3 mismatch draws a corner | 7.75 uA +- 5 % | 7.60 to 7.77 uA | fast, draw 1 | schematic | alc |
+| alc_monotonic (own row): smallest step between neighbouring codes | >= 0.125 uA | 0.240 uA | fast | schematic | alc |
+| alc_monotonic_mismatch (own row): the same, 3 mismatch draws a corner | >= 0.125 uA | 0.238 uA | fast, draw 1 | schematic | alc |
+| alc_noise_excess (own row): sqrt(noise(31)^2 - noise(0)^2), as the noise row | <= 170 pA | 164.5 pA | fast | schematic | alc_noise |
+| alc_supply (own row): the bias copy that feeds the ALC's reference, tt | <= 2 uA | 1.76 uA | tt | schematic | alc |
+| powerup_settle (own row): bias settled after vdd reaches 1.08 V | <= 80 us | 55.2 us | slow | schematic | powerup |
+| pm_bias (own row): bias gate-helper loop phase margin | >= 60 deg | 67.5 deg | fast | schematic | bias_loop |
 | pm_dump (own row): dump buffer loop phase margin, DAC1 on dump and on iin | >= 60 deg | 67.7 deg | fast | schematic | dump_loop |
 | polarity_above, polarity_below (own rows): q at x2 = vcm +- 5 mV | >= 0.9 vdd, <= 0.1 vdd | 1.00 vdd, 1.4e-5 vdd | fast | schematic | polarity |
 | dac_node_step (own row): DAC common-node step between states | <= 20 mV | 4.9 mV | fast | schematic | dac |
@@ -79,42 +95,44 @@ the timing requirements and the area.
 | dac_run_charge (own row): DAC1 charge of each run of ones | <= 1 fC | 0.38 fC | fast | schematic | dac_charge |
 | dac_input_charge (own row): edge charge change, 3 mV against 150 mV comparator input | <= 1 fC | 0.84 fC | slow | schematic | dac_charge |
 | dac_run_charge_held (own row): the same with iin held by OTA1 in place | <= 0.3 fC | 0.099 fC | fast | schematic | dac_charge_held |
-| dac_run_charge_mismatch (own row): the same with 3 mismatch draws, 20 mV small input | <= 0.5 fC | 0.27 fC | slow, draw 3 | schematic | dac_charge_held |
+| dac_run_charge_mismatch (own row): the same with 3 mismatch draws, 20 mV small input | <= 0.5 fC | 0.31 fC | slow, draw 2 | schematic | dac_charge_held |
 | DAC core DRC and LVS (signoff/dac_core.toml) | 0 errors, match | 0 errors, match | | drawn layout | drc, lvs |
 | dac_core_flatness (own row): DAC1 and DAC2 over a 0.44 to 0.87 V drain, 1.08 V | <= 0.3 % | 0.22 % | fast | extracted DAC core | dac_core |
 | latchup_tie_distance, wide_metal_spacing (own rows) | 0, 0 | 0, 0 | | drawn layout | rules |
 | reset_settle (own row): x1 - iin and x2 - vg2 10 us after rst_n falls, clock stopped | <= 5 mV | 2.25 mV | slow | schematic | reset |
-| iin_leakage (own row): current of the reset switches and both input clamps into iin in operation | <= 1000 pA | 409 pA | fast | schematic | leakage |
+| iin_leakage (own row): current of the reset switches, both input clamps and the ALC at code 0 into iin in operation | <= 1000 pA | 274 pA | fast | schematic | leakage |
 | overload_iin (own row): highest iin above vdd, 3 uA for 100 clocks | <= 0.1 V | -0.15 V (iin 0.928 V) | slow | schematic | overload |
-| overload_density (own row): 300 clocks from 50 after the overload, 1 uA | <= 2 %FS | 0 %FS | every corner | schematic | overload |
-| pd_current (own row): analog supply current with pd high, clock running, 2 uA of photocurrent | <= 1 uA | 0.67 uA | fast | schematic | powerdown |
-| pd_current_typical (own row): the same at tt | <= 0.1 uA | 0.030 uA | tt | schematic | powerdown |
+| overload_density (own row): 300 clocks from 50 after the overload, 1 uA | <= 2 %FS | 0.33 %FS | tt | schematic | overload |
+| pd_current (own row): analog supply current with pd high, clock running, 2 uA of photocurrent, ALC at code 0 and 31 | <= 1 uA | 0.74 uA | fast, code 31 | schematic | powerdown |
+| pd_current_typical (own row): the same at tt | <= 0.1 uA | 0.035 uA | tt, code 0 | schematic | powerdown |
 | pd_iin (own row): highest of iin and x1 above vdd with pd high | <= 0.1 V | 0.014 V | slow | schematic | powerdown |
 | pd_q (own row): q with pd high | <= 0.1 vdd | 1.4e-5 vdd | fast | schematic | powerdown |
-| wake_settle (own row): bias settled after pd falls | <= 80 us | 67.9 us | slow | schematic | wake |
+| wake_settle (own row): bias settled after pd falls | <= 80 us | 50.8 us | tt | schematic | wake |
 | wake_density (own row): 300 clocks from 20 after the reset that follows 50 us of power-down, 1 uA | <= 2 %FS | 0.33 %FS | fast | schematic | wake |
 
 Every row is met at every corner, the stretch rows too. The SNDR is set by the
 circuit noise and the photodiode's shot noise. dump is held at iin's level by
 a buffer that takes iin as its reference, so the two edges of DAC1 cancel to
 0.1 fC or less for each run of ones with iin held by OTA1 in place, at every
-corner and crossing, with equal DAC1 switches. Earlier releases balanced the
+corner, with equal DAC1 switches. Earlier releases balanced the
 edges with unequal switches, which held only at the three corners (0.74 fC at
 ss, 85 C, 1.08 V; see doc/failures.rst).
 
-Five planted faults are caught in the same run: the Vk generator's current
-source drawn with L = 300 um (dac_flatness fails at every corner), DAC2's
-q = 0 switch drawn onto dump (sndr fails at 52.1 to 53.2 dB, because the block
-simulations hand the model a DAC2 of zero), the out1 strap of the drawn DAC
-core left without its via to M4b (LVS fails), valid raised one clock
-early in dsm_ctrl (logic_bench fails), and the bias cell's pgate pull-down
-left without the switch that opens it in power-down (pd_current fails at 2.8
-to 3.3 uA).
+Six planted faults are caught in the same run: the Vk generator's current
+source drawn with L = 300 um (dac_flatness fails at every corner, 0.71 to
+2.90 %), DAC2's q = 0 switch drawn onto dump (sndr fails at 52.7 to 53.0 dB,
+because the block simulations hand the model a DAC2 of zero), the out1 strap
+of the drawn DAC core left without its via to M4b (LVS fails), valid raised
+one clock early in dsm_ctrl (logic_bench fails), the bias cell's pgate
+pull-down left without the switch that opens it in power-down (pd_current
+fails at 2.8 to 3.3 uA), and bit 3 of the ALC left with seven units in place
+of eight (alc_monotonic fails, 0.001 to 0.003 uA at every corner).
 
 The DAC core measures 93.8 x 146.2 um (13,711 um2). Its mirror units are
 L = 120 um, where the plan had 90 um, so that the noise stretch is met (see
-below), and it is larger than the 8,000 um2 of the plan. The whole modulator
-is estimated at 0.133 mm2 of device area (see the datasheet).
+below), and it is larger than the 8,000 um2 of the plan. The whole channel
+is estimated at 0.152 mm2 of device area, 0.019 mm2 of it the ALC (see the
+datasheet).
 
 ![DAC core layout](doc/dac_core_layout.png)
 
@@ -141,13 +159,67 @@ clock-gating cell (sg13g2_lgcp_1) and clears bs, valid and its counter.
 
 The chip's reference is off with pd, and rst_n must be low whenever pd is high
 and for at least 80 us after pd falls, as at power-up. The powerdown testbench
-draws 0.030 uA at tt and 0.67 uA at fast, most of it the nbias units' leakage
+draws 0.035 uA at tt and 0.74 uA at fast, most of it the nbias units' leakage
 with their gates at vss at 85 C, with the 2 uA photocurrent hanging on the
-circuit's side of the supply ammeter. The wake testbench runs the modulator,
-holds pd high for 50 us, and releases rst_n 80 us after pd falls; the bias
-settles in 67.9 us at worst (slow) and the density of the 300 counted clocks
-is within 0.33 %FS. To keep the run under 3 minutes it stops the clock while
-pd is high; the powerdown testbench keeps it running.
+circuit's side of the supply ammeter and the ALC at code 0 and at code 31. The
+wake testbench runs the modulator, holds pd high for 50 us, and releases rst_n
+80 us after pd falls; the bias settles in 50.8 us at worst (tt) and the
+density of the 300 counted clocks is within 0.33 %FS. To shorten the run it
+stops the clock while pd is high; the powerdown testbench keeps it running.
+
+### Ambient-light cancellation
+
+Ambient light adds to the photocurrent and can pass the 2 uA full scale. The
+ALC DAC (cells/alc_dac.spice) sinks alc[4:0] x 0.25 uA from iin, 0 to
+7.75 uA, so the modulator digitises the photocurrent less the ambient; the
+code may change only while rst_n is low. Each of its 31 units is its own
+3/120 um NMOS with a 5/4 um cascode, a quarter of a DAC unit at the DAC
+unit's current density, so the cascodes take the DAC's Vk (ik) and each unit
+copies the drain voltage of its reference: seven like units in the bias cell,
+fed with 1.75 uA by a 28.5/135 um copy (XPa) of the PMOS reference mirror. An
+off bit has its unit and cascode gates at vss and its cascode source lifted to
+vdd by a PMOS, so the cascode's iin side sits 0.5 V above its gate and the
+off array leaks only its drain junctions into iin, 135 pA at fast. With pd
+high the bias pulls pgate and ik off, and every unit with them, whatever the
+code.
+
+Every current derived from iref carries the reference diode XP0's fractional
+noise, and with DAC1 held on iin it reaches DAC1 and the ALC with the same
+sign. In the alc_noise testbench of the CI run above, at code 31 and fast, XP0
+gives 125.5 pA, the copy XPa 75.1 pA, the seven reference units 67.5 pA and
+the array 38.5 pA; the total is 169.5 pA against 41.0 pA at code 0, an excess
+of 164.5 pA (row alc_noise_excess, at most 170 pA). The specification's noise
+and density rows are judged at code 0. The ALC draws from vdd only its
+reference, 1.76 uA at tt.
+
+![Input-referred noise against the ALC's code](doc/alc_noise.png)
+
+Noise against the code, from the alc_noise testbench at tt, slow and fast,
+one run a code (`signoff sim signoff/verapulse.toml alc_noise --corner CORNER
+--at alc_code=4,8,12,16,20,24,28,31` on a clean clone of commit 3b0ff41,
+outside CI; schematic with the extracted DAC core, the circuit of the CI run
+above). At slow the runs at codes 12 to 28 found no balanced operating point
+of the held integrators (OTA1's output settled near vss), so the slow line
+holds codes 0, 4, 8 and 31 only; the CI's alc_noise_excess row is taken at
+code 31, where every corner balances. See doc/failures.rst.
+
+How the testbenches carry the ALC: its reference (XPa and the seven units) is
+part of the bias cell and so runs in every testbench. The modulator cell dsm
+brings iref_alc and ik out to alc_dac, which sits beside it on iin. The
+whole-circuit testbenches of the specification's rows (density, agreement,
+overload, reset, powerup and wake) carry the modulator without the array of
+alc_dac, which at code 0 only leaks into iin and adds the drain capacitance of
+31 cascodes (about 0.2 pF beside the photodiode's 10 pF). alc_dac has 101
+transistors against the 196 of the modulator, and each time step costs
+about that much more: a density run at tt took 238 s without the ALC and
+369 s with a first cut of it (111 transistors with its reference), run side by
+side on this machine. The array is carried in full at code 0 by the noise,
+stability and leakage testbenches and the model's block simulations, at codes
+0 and 31 by the powerdown testbench, at every code by alc, at codes 0 and 31
+by alc_noise, and at code 20 by alc_density, the one whole-circuit testbench
+with it. alc_density counts 200 clocks after 20 at 5.5 uA and again after a
+reset at 6.5 uA; in the CI run it took 7.8 to 8.5 minutes a corner, beside
+the other testbenches.
 
 ### Model
 
@@ -169,27 +241,27 @@ error of the 300-clock window there stays within 0.33 %FS at tt and slow and
 
 The model testbench runs the tone with eight fixed noise seeds (1 to 8) at
 every corner, and the sndr row takes the lowest. In the CI run above the
-lowest is 82.6, 82.5 and 82.2 dB at tt, slow and fast, and the power mean
-(the SNDR of the mean noise and distortion power over the seeds) 83.3, 83.3
-and 83.0 dB. Seed 1 alone, which earlier testbenches used, gave 84.0 to
-84.2 dB. The model's output spectrum at fast, the worst corner for SNDR, for
+lowest is 82.7, 82.5 and 82.3 dB at tt, slow and fast, and the power mean
+(the SNDR of the mean noise and distortion power over the seeds) 83.2, 83.2
+and 82.9 dB. Seed 1 alone, which earlier testbenches used, gives 83.7 to
+84.3 dB. The model's output spectrum at fast, the worst corner for SNDR, for
 its lowest seed (seed 4), from the model testbench of the CI run above
-(model, 82.2 dB):
+(model, 82.3 dB):
 
 ![Model output spectrum at fast](doc/model_spectrum.png)
 
 ### Noise contributions
 
 The noise testbench lists every device's share of the input-referred noise,
-from one .noise run at 1000 points a decade. At the fast corner, the worst,
-the same CI run gives:
+from one .noise run at 1000 points a decade, with the ALC at code 0. At the
+fast corner, the worst, the same CI run gives:
 
 | Block | Devices | Noise, 10 Hz to 1 kHz |
 |---|---|---|
 | bias: PMOS reference mirror and the rest | XP0 26.2 pA, XP1 and XP2 13.1 pA each, XNb 3.2 pA | 32.5 pA |
 | dac_core (extracted) | the four M1 and M2 units, 12.0 to 12.3 pA each | 24.4 pA |
 | ota (first integrator) | its PMOS loads, 2.5 to 2.6 pA each | 5.3 pA |
-| switches, reset, dump buffer, clamp, second OTA, comparator | | 0.44 pA together |
+| switches, reset, dump buffer, clamp, second OTA, comparator, the ALC at code 0 | | 0.65 pA together |
 | other sources (resistors, photodiode shunt) | | 0.6 pA |
 | total | | 41.0 pA |
 
@@ -206,50 +278,60 @@ cost both bias loop margin and power-up time.
 ### Crossings
 
 Each block's shortest testbench, the model, reset, leakage, overload,
-dac_charge_held and dump_loop testbenches among them, was also run at seven
-crossings of the specification's ranges (`make crossings` at commit 487b36f,
-outside CI; doc/crossings.rst has the table; schematic, with the DAC core
-extracted). Every run gave its figures and every row that gates is met at all
-seven. The tightest are powerup_settle, 71.9 us at ff, 85 C, 1.32 V with rsil
-and cap_cmim at wcs, dac_input_charge, 0.85 fC at ss, -20 C, 1.08 V with the
-passives at bcs, and overload_density, 1.33 %FS at tt with the passives at
-wcs. The lowest SNDR of the eight seeds is 82.2 to 82.6 dB and the power mean
-82.9 to 83.3 dB, the worst harmonic 88.9 dB or more below the tone (ff, 85 C,
-1.32 V, passives at wcs), and a run of ones with iin held by OTA1 adds
-0.11 fC at most. At ff, -20 C, 1.32 V the small-signal testbenches found no
-DC operating point until a fixed 2 uA photocurrent took the bulk of DAC1's
-current off the servo (see doc/failures.rst); noise there is 39.3 pA and the
-phase margins 71.0 and 98.1 degrees. That run was made before power-down was
-added. make crossings has not been run since, so the table does not yet hold
-the power-down devices at the crossings, nor the powerdown and wake
-testbenches, which are now in its list.
+dac_charge_held, powerdown, wake, alc and alc_noise testbenches among them,
+was also run at seven crossings of the specification's ranges (`make
+crossings` on a clean clone of commit 916a1ff, outside CI, with the
+alc_noise runs made again at commit 3b0ff41 after its deck changed to two
+codes a run; the circuits are the same. doc/crossings.rst has the table;
+schematic, with the DAC core extracted). Every row that gates is met at every
+crossing where its run gave a figure. The tightest are powerup_settle,
+71.2 us at ff, 85 C, 1.32 V with rsil and cap_cmim at wcs (wake_settle
+62.2 us there), dac_input_charge, 0.86 fC at ss, -20 C, 1.08 V with the
+passives at bcs, overload_density, 1.33 %FS at tt with the passives at wcs
+and at fast with the passives at wcs, and alc_noise_excess, 166.9 pA at ss,
+85 C, 1.08 V. The lowest SNDR of the eight seeds is 82.2 to 82.7 dB and the
+power mean 82.9 to 83.3 dB, the worst harmonic 89.5 dB or more below the
+tone, a run of ones with iin held by OTA1 adds 0.13 fC at most, and the ALC's
+full scale is 7.57 to 7.76 uA. Two results are not passes:
+
+- At ff, -20 C, 1.32 V alc_noise found no operating point at code 31 (the
+  transient fallback stopped with 'timestep too small'), so alc_noise_excess
+  has no figure there. This is the crossing where the small-signal
+  testbenches needed the fixed 2 uA photocurrent before (see
+  doc/failures.rst); noise there, at code 0, is 39.3 pA.
+- pd_current_typical, a row bound at tt alone, reads 0.109, 0.674 and
+  0.738 uA at ss, 85 C, 1.08 V, ff, 85 C, 1.08 V and fast with the passives at
+  wcs; pd_current, which holds every corner, is met there (at most 1 uA).
 
 ### Run time
 
-`make typical` takes 3 min 4 s on this machine with nothing else running
-(commit 6f5ff37), over the 3 minutes that a whole-circuit run may take: the
-power-down switches added 14 transistors to the circuit and made each
-whole-circuit run 15 to 17 % slower (2 min 28 s at commit 487b36f). The CI
-run above took 31 min 21 s on the 8 cores of this machine and used 205
-minutes of processor time, with two other simulations sharing the cores for
-its first 8 minutes; the CI run of commit 5499a71 (the same circuits and
-testbenches, with this documentation), on an otherwise idle machine, took
-31 min 37 s and 210 minutes of processor time. Both are over the 30 minutes
-that CI may take. The spec check took 27.5 min of the first and the planted
-faults 3.3 min. The density
-testbench's 36 runs (three inputs and the mismatch draws at three corners,
-about 3 minutes each) make up more than half of the spec check's simulation
-time. In that run the model testbench took 2.8 to 3.8 minutes a corner (its
-block simulations, most of it the two chains of the dac_charge_held
-testbench), the agreement testbench about 7 minutes (the same block
-simulations beside three whole-circuit transients), the wake testbench under
-3 minutes and the powerdown testbench 6 seconds; the flow of dsm_ctrl takes
-about a minute.
-The chains held by OTA1 have a testbench of their own (dac_charge_held) so
-that the model's block simulations and the mismatch draws run only the two
-chains they read, which took the CI run from 30 min 33 s (commit fe54ab5, four
-chains in one testbench) to 24 min 5 s (commit 4154000) before power-down was
-added.
+Neither run-time aim is met. `make typical` took 4 min 49 s on this machine
+with nothing else running (a clean clone of commit 3b0ff41), against the
+3 minutes that a whole-circuit run may take and 3 min 4 s at commit 6f5ff37
+on the machine of the earlier sessions. Two things add to it. The ALC's
+reference in the bias cell (the copy XPa and seven units with their
+cascodes) and the third helper sink add 16 transistors, and the same density
+deck took 349 s against 296 s without them, run one after the other on the
+idle machine (ngspice's own count: the same 259,000 to 263,000 iterations,
+with 320 s against 270 s of device evaluation). And this machine ran the
+deck without them in 238 s two and a half hours earlier, so its own speed
+moved by a quarter within the session. The CI run above took 57 min 9 s on
+the 8 cores and 347 minutes of processor time, with one other simulation
+sharing the cores for its first 9 minutes, against the 30 minutes that CI
+may take (31 min 37 s and 210 minutes at commit 5499a71, before the ALC, on
+the earlier machine). The spec check took 47.1 min and the planted faults
+9.1 min. In its run folders the density testbench's 36 runs (three inputs and
+the mismatch draws at three corners) took 175 minutes, about 4.9 minutes
+each, half of the whole; then the agreement testbench (three whole-circuit
+transients a corner beside the model's block simulations, 31.5 minutes),
+dac_charge_held (26.5), alc_density (24.6), overload (22.7) and the model
+testbench (15.5). alc_density's rows now come first among the design's own,
+because placed last it started 39 minutes into the spec check and ran alone at
+its end. The chains held by OTA1 have a testbench of their own
+(dac_charge_held) so that the model's block simulations and the mismatch
+draws run only the two chains they read, which took the CI run from
+30 min 33 s (commit fe54ab5, four chains in one testbench) to 24 min 5 s
+(commit 4154000) before power-down was added.
 
 In the density testbench at halved tolerances (reltol=5e-5, trtol=3.5), run
 outside CI on the working tree that became commit 633822e, the counts of ones
