@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from measure import density
-from measure.waveform import BadWaveform, crossings, read_table
+from measure.waveform import BadWaveform, crossings, read_table, window
 
 # clocks counted after each reset, behind the density testbench's 20 settling clocks
 COUNTED_CLOCKS = 200
@@ -17,9 +17,8 @@ def densities(time, rst_n, clk, q, vdd):
         raise BadWaveform(f"rst_n rises {len(released)} times, not twice")
     found = []
     for moment in released:
-        keep = [k for k, sample in enumerate(time) if sample >= moment - 1e-9]
-        counted = density.bits([time[k] for k in keep], [rst_n[k] for k in keep], [clk[k] for k in keep],
-                               [q[k] for k in keep], vdd, counted=COUNTED_CLOCKS)
+        after, columns = window(time, {"rst_n": rst_n, "clk": clk, "q": q}, moment - 1e-9, time[-1])
+        counted = density.bits(after, columns["rst_n"], columns["clk"], columns["q"], vdd, counted=COUNTED_CLOCKS)
         found.append(sum(counted) / len(counted))
     return found
 

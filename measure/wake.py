@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from measure import density, settle
-from measure.waveform import BadWaveform, crossings, read_table
+from measure.waveform import BadWaveform, crossings, read_table, window
 
 # the last clock of the reset window, over which each node's final value is taken
 TAIL = 0.025
@@ -24,14 +24,6 @@ def release_time(time, rst_n, vdd, woke):
     if not rises:
         raise BadWaveform("rst_n never rises after pd falls")
     return rises[0]
-
-
-def window(time, columns, start, end):
-    """(time, {name: values}) of the samples from start to end."""
-    keep = [k for k, moment in enumerate(time) if start <= moment <= end]
-    if len(keep) < 3:
-        raise BadWaveform(f"fewer than three samples between {start:.6g} and {end:.6g} s")
-    return [time[k] for k in keep], {name: [values[k] for k in keep] for name, values in columns.items()}
 
 
 def slowest(time, pd, rst_n, vdd, nodes, bands):

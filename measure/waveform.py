@@ -71,3 +71,11 @@ def value_at(time, values, moment):
     span = time[high] - time[low]
     fraction = 0.0 if span == 0 else (moment - time[low]) / span
     return values[low] + fraction * (values[high] - values[low])
+
+
+def window(time, columns, start, end):
+    """(time, {name: values}) of the samples from start to end."""
+    keep = [k for k, moment in enumerate(time) if start <= moment <= end]
+    if len(keep) < 3:
+        raise BadWaveform(f"fewer than three samples between {start:.6g} and {end:.6g} s")
+    return [time[k] for k in keep], {name: [values[k] for k in keep] for name, values in columns.items()}

@@ -305,7 +305,8 @@ full scale is 7.57 to 7.76 uA. Two results are not passes:
 
 ### Run time
 
-Neither run-time aim is met. `make typical` took 4 min 49 s on this machine
+Neither run-time aim is met; both stand in signoff/pending, with the
+missing alc_noise figure at the crossing ff, -20 C, 1.32 V. `make typical` took 4 min 49 s on this machine
 with nothing else running (a clean clone of commit 3b0ff41), against the
 3 minutes that a whole-circuit run may take and 3 min 4 s at commit 6f5ff37
 on the machine of the earlier sessions. Two things add to it. The ALC's
