@@ -596,18 +596,20 @@ copies the drain voltage of its reference: seven like units in the bias cell,
 fed with 1.75 uA by a 28.5/135 um copy (XPa) of the PMOS reference mirror. An
 off bit has its unit and cascode gates at vss and its cascode source lifted to
 vdd by a PMOS, so the cascode's iin side sits 0.5 V above its gate and the
-off array leaks only its drain junctions into iin, 135 pA at fast. With pd
+off array leaks only its drain junctions into iin, 135 pA at fast (alc
+testbench at code 0 in the CI run of commit 317d995, schematic). With pd
 high the bias pulls pgate and ik off, and every unit with them, whatever the
 code.
 
 Every current derived from iref carries the reference diode XP0's fractional
 noise, and with DAC1 held on iin it reaches DAC1 and the ALC with the same
-sign. In the alc_noise testbench of the CI run above (commit 317d995), at code 31 and fast, XP0
+sign. In the alc_noise testbench of the CI run of commit 317d995 (schematic
+with the extracted DAC core), at code 31 and fast, XP0
 gives 125.5 pA, the copy XPa 75.1 pA, the seven reference units 67.5 pA and
 the array 38.5 pA; the total is 169.5 pA against 41.0 pA at code 0, an excess
 of 164.5 pA (row alc_noise_excess, at most 170 pA). The specification's noise
 and density rows are judged at code 0. The ALC draws from vdd only its
-reference, 1.76 uA at tt.
+reference, 1.76 uA at tt (row alc_supply, same run, schematic).
 
 How the testbenches carry the ALC: its reference (XPa and the seven units) is
 part of the bias cell and so runs in every testbench. The modulator cell dsm
